@@ -1,0 +1,43 @@
+# apadrop build and test
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SPEC ?= specs/sg13g2_dldo.toml
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+CELLS := dldo_switch_array
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: views size layout test unit signoff after-signoff guard-ring pending clean
+
+views: size layout
+
+size:
+	$(PYTHON) -m apadrop size $(SPEC)
+
+layout: $(GDS)
+
+build/gds/dldo_switch_array.gds: layout/dldo_switch_array.py layout/dldo_switch_array.toml
+	mkdir -p $(@D)
+	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_switch_array.toml -rd out=$@
+
+guard-ring: build/gds/dldo_switch_array.gds
+	$(PYTHON) layout/rules/guard_ring.py $<
+
+unit:
+	$(PYTHON) -m pytest -m "not signoff" tests
+
+signoff: layout
+	signoff run signoff/apadrop.toml
+
+after-signoff:
+	$(PYTHON) -m pytest -m signoff tests
+
+pending:
+	@cat signoff/pending
+
+test: views unit signoff after-signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""apadrop sizing tool"""

@@ -1,0 +1,86 @@
+Design review table
+===================
+
+The regulator's plan was checked against its requirements before the first cell was drawn. This table keeps each finding in the project's terms, with the case that fails, its severity, the fix taken, and the test, run or pending entry that covers it. DR1 to DR9 come from the first reading of the plan. DR10 to DR14 are cases found later by reading the plan and the specification; none of them was simulated, because every part they concern is still unbuilt.
+
+A pending entry is a row of signoff/pending, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - An array of 1023 unit fingers extracts to over 1,000 PSP devices, so a loop transient at ss_1p08V_125C, N = 16 takes about an hour, and an iq run with the extracted controller 15 to 40 minutes.
+     - blocking
+     - The array is drawn as 16-unit segments of two fingers, so it extracts to the count that the sign-off report gives (near 150). The loop and step benches run on tables taken from the extracted cells with the controller RTL. iq sums short runs of each part.
+     - The extracted device count is read from signoff's pex netlist of dldo_switch_array. The loop, step and iq benches are pending entries.
+   * - DR2
+     - With the faults run one per core after the other checks, the updn_swap and replica_short repeats push CI to about 263 core-minutes against 200.
+     - blocking
+     - Faults run as a tail with about three jobs per core. replica_short fails read_margin_mc on the trimmed column. A loop run that sits at a rail stops after 64 reference cycles, and every bench run stays under 8 core-minutes.
+     - CI prints each check's time from report.json beside its budget line. updn_swap and replica_short are pending entries.
+   * - DR3
+     - At ff_1p32V_m40C, N = 8 one LSB moves VREG by 19 to 28 mV, so a loop that steps whole LSBs limit-cycles over 150 to 300 mV.
+     - blocking
+     - A 15-bit accumulator with 5 fraction bits, a first-order sigma-delta on the dither unit, and I and P in 32nds of an LSB. C_OUT, I and P are chosen with the loop model for at most 20 mV.
+     - Pending entries for the loop model and the ripple row.
+   * - DR4
+     - In boost, 16 LSB per cycle against a kick of P LSB forms an undamped relay loop, and LOCK can rise far from the lock code.
+     - blocking
+     - The burst halves at each reversal, sign changes count for LOCK only at one pulse, a run of equal decisions restarts the burst, and LOCK rises only within 2P + 2 LSB of the lock code.
+     - Pending entries for the controller tests and the lock_time row. DR13 questions the halving.
+   * - DR5
+     - An open strap on one segment floats only 2 to 6 % of the width, inside the load margin, so the planted fault could not fail load_current. A floating gate settles near VIN (the kit sets swigate), so the floated devices are off, not on.
+     - blocking
+     - The fault opens the MSB's gate line between its driver and its first segment strap, floating 512 of 1024 units. It is listed twice, for lvs and for spec:load_current.
+     - The two gate_strap_open faults in signoff/apadrop.toml. tests/test_gate_strap_open.py checks that the floated share exceeds the recorded load margin, and that the floating MSB gate settles within 0.2 V of VIN with the MSB carrying under 1 % of its on-current at tt, ss and ff.
+   * - DR6
+     - When LOCK rises, the boost ring can stop before the clock switch has let go of fboost, so the loop filter's clock stops while the bench still reads a lock.
+     - major
+     - The switch's select moves first and the ring stops only after the switch reports fref. On LOCK falling the ring starts before the select moves. A loop run with no filter step in the locked window is void.
+     - Pending entry for the controller's clock-switch test.
+   * - DR7
+     - Temperature inversion makes ss at -40 C the slowest replica at high VREG and ff at 125 C the fastest at low VREG, so no fixed chain holds VREG inside 0.70 V to VIN - 0.1 V for N = 8 to 16.
+     - blocking
+     - The replica's period stages are selected by TRIM from a table of process and N, chosen per die at test. The crossing list holds the two hard points.
+     - Pending entries for dldo_replica and the window study.
+   * - DR8
+     - In a symmetric ring the read margin is about 43 % at every lock point, with or without two trim stages, so replica_short could never fail.
+     - blocking
+     - The ring's read and precharge phases take different paths. M margin stages delay only the edge that ends the read phase, each at least 3 % of the period.
+     - Pending entries for dldo_replica, read_margin_mc and replica_short.
+   * - DR9
+     - Halving the MSB by finger width would take a 0.25 um finger under the model's 0.15 um minimum, and the VIN and VREG wiring may take only 1.4 to 3.5 ohm at 10 mA.
+     - minor
+     - The MSB is built from 16-unit segments, so the fault halves the segment width. The load margin is taken on the RC-extracted array.
+     - The load bench on the RC-extracted array (parasitics = "rc") and the msb_half fault.
+   * - DR10
+     - A loop run that never locks prints its simulated time as lock_us. With updn_swap the accumulator sits at 0 and the run stops at the rail after 64 cycles (6.4 us), and a hunting loop stops after 500 cycles (50 us). Both pass a limit of at most 50 us, so lock_time can't fail for a loop that never locks.
+     - blocking
+     - A run that ends without LOCK held over the whole locked window prints lock_us = 1000, far above the limit, whatever its simulated time.
+     - Pending entry for the loop bench, which carries this rule.
+   * - DR11
+     - At no load only the replica and about one unit load VREG, so the output pole moves to about 1 us and one LSB is worth hundreds of mV at ff_1p32V_m40C, N = 8. The loop bench runs only at 5 mA, and iq assumes a lock, so no row sees this.
+     - blocking
+     - The loop model and the loop bench also run at no load for every corner and N, with the same lock, floor, headroom and ripple limits. I, P and, if needed, a small bleed current are chosen from them.
+     - Pending entries for the loop model and the loop bench.
+   * - DR12
+     - LOCK may rise with the code 2 LSB plus twice the kick away from lock. At 1/32 LSB per decision the loop needs at least 64 cycles to settle, yet the run stops after 32 locked cycles, and a detector window between 32 and 64 cycles can drop LOCK after the run has ended.
+     - major
+     - Each run continues for at least 256 reference cycles after LOCK and longer than the detector's window. LOCK must stay high throughout, and ripple, floor and headroom are taken over all of it.
+     - Pending entry for the loop bench, which carries this rule.
+   * - DR13
+     - The decision reverses where the phase crosses zero, where the frequency error is largest, so a constant opposite step returns with an equal and opposite code error. Halving the burst at each reversal then swings the code by the same amount each time (40 LSB at ss_1p08V_125C, N = 16), and the kick removes under 1 LSB per reversal.
+     - blocking
+     - At each reversal after the first, the accumulator is loaded with the mean of the codes at the last two reversals before the burst halves. The controller issue decides the final form with the Icarus plant model.
+     - Pending entry for the controller's boost test.
+   * - DR14
+     - read_margin_mc draws 40 samples at N = 8 and 16 at each of three corners, 240 in all, while the budget holds 80. At 0.25 core-minutes each that is 60 core-minutes, and CI rises to about 237 core-minutes against 200.
+     - major
+     - The row is budgeted at 240 samples, with a smaller column deck and a shared lock-point search to cut the cost per sample. replica_short runs at one corner and one N.
+     - Pending entry for read_margin_mc, which carries this budget.
