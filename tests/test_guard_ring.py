@@ -327,3 +327,13 @@ def test_other_cell_name_passes(tmp_path):
     case.cell.name = "ring_copy"
     code, output, last = run_rule(case.write(tmp_path / "renamed.gds"), "--cell", "ring_copy")
     assert code == 0 and last == "guard_ring: PASS", output
+
+
+# Drawn array
+
+def test_drawn_array_passes():
+    gds = ROOT / "build" / "gds" / "dldo_switch_array.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing: run make views first")
+    output = assert_pass(gds)
+    assert "86 PMOS devices of the array" in output
