@@ -1,5 +1,8 @@
 """Switch array sizing"""
 
+import csv
+import re
+
 import pytest
 
 from apadrop import netlist, sizing, spec
@@ -60,3 +63,15 @@ def test_committed_views_are_current(tmp_path, need_ngspice, monkeypatch):
     for name in ("cells/dldo_switch_array.spice", "layout/dldo_switch_array.toml", "runs/sizing/dldo_switch_array.md", "runs/sizing/imax_schematic.csv"):
         print(f"comparing {name}")
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), name
+
+
+def test_array_current_matches_width_times_current_density():
+    """Hand check: switched width times the swept current per um at the worst point."""
+    report = (ROOT / "runs/sizing/dldo_switch_array.md").read_text()
+    density = float(re.search(r"^\| ss_1\.08V_125C \| 1\.08 \| ([\d.]+) \|$", report, re.M).group(1))
+    width = float(re.search(r"^\| Switched width, dither unit included \| ([\d.]+) um \|$", report, re.M).group(1))
+    lines = [line for line in (ROOT / "runs/sizing/imax_schematic.csv").read_text().splitlines() if not line.startswith("#")]
+    simulated = {row["process"]: float(row["imax_ma"]) for row in csv.DictReader(lines)}["ss"]
+    estimate = width * density / 1000
+    print(f"{width} um x {density} uA/um = {estimate:.3f} mA against {simulated:.3f} mA simulated")
+    assert estimate == pytest.approx(simulated, rel=0.03)
