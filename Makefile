@@ -6,7 +6,7 @@ SPEC ?= specs/sg13g2_dldo.toml
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-CELLS := dldo_switch_array
+CELLS := dldo_switch_array sram8t_cell dldo_replica
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: views size layout test unit signoff after-signoff guard-ring pending clean
@@ -21,6 +21,14 @@ layout: $(GDS)
 build/gds/dldo_switch_array.gds: layout/dldo_switch_array.py layout/dldo_switch_array.toml
 	mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_switch_array.toml -rd out=$@
+
+build/gds/sram8t_cell.gds: layout/sram8t_cell.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -zz -r $< -rd out=$@
+
+build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/sram8t_cell.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_replica.toml -rd out=$@
 
 guard-ring: build/gds/dldo_switch_array.gds
 	$(PYTHON) layout/rules/guard_ring.py $<

@@ -1,25 +1,90 @@
 """apadrop command line"""
 
 import argparse
+import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
-from . import runner, sizing, spec
+from . import replica, runner, sizing, spec, window
+
+TRIM_TABLE = Path("runs") / "window" / "trim_table.toml"
+CELL_NETLIST = Path("cells") / "sram8t_cell.spice"
+
+
+def chosen_margin_stages():
+    path = TRIM_TABLE
+    if not path.is_file():
+        raise window.StudyError(f"{path} is missing: run apadrop size SPEC --window first")
+    try:
+        stages = tomllib.loads(path.read_text())["margin_stages"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise window.StudyError(f"{path}: no margin_stages ({error})") from None
+    if not isinstance(stages, int) or stages < 1:
+        raise window.StudyError(f"{path}: margin_stages {stages!r} is not a positive integer")
+    return stages
+
+
+def commit_text():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return "outside a git checkout"
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def extract_replica(say):
+    for command in (["make", "layout"], ["signoff", "extract", "signoff/apadrop.toml", "dldo_replica"]):
+        say("running " + " ".join(command))
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise runner.RunError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    path = Path("build") / "extracted" / "dldo_replica.spice"
+    if not path.is_file():
+        raise runner.RunError(f"signoff extract wrote no {path}")
+    return path.read_text()
+
+
+def run_window(design, arguments, say=print):
+    def netlist_for(plan):
+        replica.write_views(plan, design["path"], Path(arguments.out) / "cells", Path(arguments.out) / "layout")
+        if arguments.schematic:
+            return window.netlist_text(plan, design, CELL_NETLIST)
+        return extract_replica(say)
+
+    stages = window.pick_margin_stages(design, netlist_for, Path(arguments.runs) / "margin", say)
+    plan = window.load_plan(design, stages)
+    netlist = netlist_for(plan)
+    kind = "schematic netlist" if arguments.schematic else "netlist from signoff extract"
+    command = f"apadrop size {design['path']} --window" + (" --schematic" if arguments.schematic else "")
+    choice, misses = window.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, f"{kind}, {commit_text()}", command, say)
+    say(f"{len(misses)} misses; see runs/window/report.md")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="apadrop", description="FR-DLDO sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
-    size = commands.add_parser("size", help="size the switch array and write its views")
+    size = commands.add_parser("size", help="size the switch array and the replica and write their views")
     size.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")
     size.add_argument("--runs", default="build/size", help="folder for the ngspice run folders")
     size.add_argument("--out", default=".", help="project root to write cells/, layout/ and runs/ under")
+    size.add_argument("--window", action="store_true", help="also choose M and the TRIM table by the regulation-window study")
+    size.add_argument("--schematic", action="store_true", help="run the window study on the schematic instead of the extracted replica")
     arguments = parser.parse_args(argv)
 
     try:
         design = spec.load(arguments.spec)
         print(f"read {arguments.spec}")
+        if arguments.schematic and not arguments.window:
+            raise window.StudyError("--schematic needs --window")
         sizing.size(design, arguments.runs, arguments.out)
-    except (spec.SpecError, runner.RunError, sizing.SizingError) as error:
+        if arguments.window:
+            run_window(design, arguments)
+        else:
+            plan = window.load_plan(design, chosen_margin_stages())
+            for path in replica.write_views(plan, design["path"], Path(arguments.out) / "cells", Path(arguments.out) / "layout"):
+                print(f"wrote {path}")
+    except (spec.SpecError, runner.RunError, sizing.SizingError, window.StudyError) as error:
         print(f"apadrop: {error}", file=sys.stderr)
         return 1
     return 0

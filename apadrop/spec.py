@@ -60,6 +60,30 @@ SCHEMA = {
         "vds_step": Key(float, 0.001, 0.1),
         "vin": {process: Key(float, 1.0, 1.32) for process in ("tt", "ss", "ff")},
     },
+    "replica": {
+        "trim_bits": Key(int, 1, 6),
+        "margin_stages": Key(list, 3, 8, item=int),
+        "margin_length_um": Key(float, 0.13, 2.0),
+        "period_length_um": Key(float, 0.13, 2.0),
+        "base_period_stages": Key(int, 0, 16),
+        "margin_min_pct": Key(float, 0.0, 100.0),
+        "margin_max_pct": Key(float, 0.0, 100.0),
+        "stage_min_pct": Key(float, 0.0, 100.0),
+        "vreg_floor": Key(float, 0.5, 1.0),
+        "headroom": Key(float, 0.0, 0.5),
+        "ripple_allowance": Key(float, 0.0, 0.1),
+        "vreg_grid": Key(list, 0.4, 1.32, item=float),
+        "skip_cycles": Key(int, 1, 10),
+        "measured_cycles": Key(int, 1, 20),
+        "point": Key(list, item=dict),
+    },
+}
+
+POINT = {
+    "name": Key(str),
+    "process": Key(str, choices=("tt", "ss", "ff")),
+    "temp": Key(float, -55.0, 150.0),
+    "vin": Key(float, 1.0, 1.32),
 }
 
 
@@ -101,10 +125,19 @@ def _check(table, schema, prefix=""):
         elif key.kind is list:
             if not isinstance(value, list) or not value:
                 raise SpecError(f"{full}: expected a non-empty list")
-            checked[name] = [_check_value(f"{full}[{index}]", each, key, item=True) for index, each in enumerate(value)]
+            if key.item is dict:
+                checked[name] = [_table(f"{full}[{index}]", each, POINT) for index, each in enumerate(value)]
+            else:
+                checked[name] = [_check_value(f"{full}[{index}]", each, key, item=True) for index, each in enumerate(value)]
         else:
             checked[name] = _check_value(full, value, key)
     return checked
+
+
+def _table(name, value, schema):
+    if not isinstance(value, dict):
+        raise SpecError(f"{name}: expected a table")
+    return _check(value, schema, name + ".")
 
 
 def _check_relations(spec):
@@ -121,6 +154,18 @@ def _check_relations(spec):
             raise SpecError(f"sweep.processes: {process} has no entry in sweep.vin")
     if len(set(spec["reference"]["n"])) != len(spec["reference"]["n"]):
         raise SpecError("reference.n: repeated value")
+    replica = spec["replica"]
+    if not replica["margin_min_pct"] < replica["margin_max_pct"]:
+        raise SpecError("replica.margin_min_pct: must lie under replica.margin_max_pct")
+    grid = replica["vreg_grid"]
+    if any(low >= high for low, high in zip(grid, grid[1:])):
+        raise SpecError("replica.vreg_grid: must rise strictly")
+    names = [point["name"] for point in replica["point"]]
+    if len(set(names)) != len(names):
+        raise SpecError("replica.point: repeated name")
+    for index, point in enumerate(replica["point"]):
+        if not supply["vin_min"] <= point["vin"] <= supply["vin_max"]:
+            raise SpecError(f"replica.point[{index}].vin: {point['vin']} is outside supply.vin_min to supply.vin_max")
 
 
 def load(path):

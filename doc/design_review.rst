@@ -17,8 +17,8 @@ A pending entry is a row of signoff/pending, which CI prints.
    * - DR1
      - An array of 1023 unit fingers extracts to over 1,000 PSP devices, so a loop transient at ss_1p08V_125C, N = 16 takes about an hour, and an iq run with the extracted controller 15 to 40 minutes.
      - blocking
-     - The array is drawn as 16-unit segments of two fingers, so it extracts to the count that the sign-off report gives (near 150). The loop and step benches run on tables taken from the extracted cells with the controller RTL. iq sums short runs of each part.
-     - The extracted device count is read from signoff's pex netlist of dldo_switch_array. The loop, step and iq benches are pending entries.
+     - The array is drawn as 16-unit segments of two fingers with single-finger dummies, so it extracts to 171 devices (126 segment fingers, 5 single bits, 22 driver devices and 18 dummies, counted in the pex netlist of `signoff run signoff/apadrop.toml`). The loop and step benches are to run on tables taken from the extracted cells with the controller RTL, and iq on short runs of each part.
+     - The device count above. The loop, step and iq benches are pending entries.
    * - DR2
      - With the faults run one per core after the other checks, the updn_swap and replica_short repeats push CI to about 263 core-minutes against 200.
      - blocking
@@ -48,12 +48,12 @@ A pending entry is a row of signoff/pending, which CI prints.
      - Temperature inversion makes ss at -40 C the slowest replica at high VREG and ff at 125 C the fastest at low VREG, so no fixed chain holds VREG inside 0.70 V to VIN - 0.1 V for N = 8 to 16.
      - blocking
      - The replica's period stages are selected by TRIM from a table of process and N, chosen per die at test. The crossing list holds the two hard points.
-     - Pending entries for dldo_replica and the window study.
+     - The window study (`apadrop size --window`, report in runs/window/report.md) with its TRIM table, and tests/test_window.py, where one TRIM setting whose f(VREG) curve can't place N = 8 and N = 16 inside the window fails the study with the two curves given in either order. Every point that the study could not close stands in signoff/pending.
    * - DR8
      - In a symmetric ring the read margin is about 43 % at every lock point, with or without two trim stages, so replica_short could never fail.
      - blocking
      - The ring's read and precharge phases take different paths. M margin stages delay only the edge that ends the read phase, each at least 3 % of the period.
-     - Pending entries for dldo_replica, read_margin_mc and replica_short.
+     - dldo_replica is drawn with separate read and precharge paths. tests/test_replica.py simulates the chain with two margin stages removed at ss_1p08V_125C, N = 16 and expects the margin under 10 % while the full chain keeps 12 % or more. It misses today (29.2 % left), because the table's TRIM 2 lies in the TRIM fault that signoff/pending lists as plan:replica:trim_reset, so the case is a listed miss. read_margin_mc and replica_short stay pending until the test array exists.
    * - DR9
      - Halving the MSB by finger width would take a 0.25 um finger under the model's 0.15 um minimum, and the VIN and VREG wiring may take only 1.4 to 3.5 ohm at 10 mA.
      - minor

@@ -58,9 +58,12 @@ def test_plan_weights():
 
 def test_committed_views_are_current(tmp_path, need_ngspice, monkeypatch):
     """Run apadrop size again and compare every written file with the committed one."""
+    from apadrop.cli import main
+
     monkeypatch.chdir(ROOT)
-    plan, corner_imax = sizing.size(spec.load("specs/sg13g2_dldo.toml"), tmp_path / "runs", tmp_path)
-    for name in ("cells/dldo_switch_array.spice", "layout/dldo_switch_array.toml", "runs/sizing/dldo_switch_array.md", "runs/sizing/imax_schematic.csv"):
+    assert main(["size", "specs/sg13g2_dldo.toml", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path)]) == 0
+    for name in ("cells/dldo_switch_array.spice", "layout/dldo_switch_array.toml", "runs/sizing/dldo_switch_array.md",
+                 "runs/sizing/imax_schematic.csv", "cells/dldo_replica.spice", "layout/dldo_replica.toml"):
         print(f"comparing {name}")
         assert (tmp_path / name).read_text() == (ROOT / name).read_text(), name
 

@@ -1,0 +1,68 @@
+"""Replica margin and lock point against fresh simulations"""
+
+import subprocess
+import tomllib
+
+import pytest
+
+from apadrop import runner, spec, window
+from conftest import ROOT, SPEC
+
+WINDOW = ROOT / "runs" / "window"
+
+
+def committed():
+    design = spec.load(SPEC)
+    samples = window.read_samples_csv((WINDOW / "samples.csv").read_text())
+    table = tomllib.loads((WINDOW / "trim_table.toml").read_text())
+    return design, samples, table
+
+
+def point_named(design, name):
+    return next(point for point in design["replica"]["point"] if point["name"] == name)
+
+
+def lock_at(samples, point, code, target):
+    lock = window.lock_point(window.curve(samples, point, code), target)
+    if lock.vreg is None:
+        pytest.fail(f"{point}, TRIM {code}: no lock at {target} MHz ({lock.problems})")
+    return lock
+
+
+def schematic_lock(design, plan, point, code, target, grid, folder):
+    netlist = window.netlist_text(plan, design, ROOT / "cells" / "sram8t_cell.spice")
+    samples = window.measure(design, plan, netlist, folder, codes=[code], points=[point], grid=grid)
+    return lock_at(samples, point["name"], code, target)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:replica_short_margin in signoff/pending")
+def test_two_margin_stages_fewer_drop_the_margin_under_10_percent(tmp_path, need_ngspice):
+    # Both chains run as schematics, so that the two estimates share one basis
+    design, samples, table = committed()
+    stages, code = table["margin_stages"], table["trim"]["ss"]["16"]
+    point = point_named(design, "ss_1p08V_125C")
+    grid = [0.66, 0.74, 0.82, 0.90, 0.98, 1.06]
+    full = schematic_lock(design, window.load_plan(design, stages), point, code, 160.0, grid, tmp_path / "full")
+    short_plan = window.load_plan(design, stages - 2)
+    cut = schematic_lock(design, short_plan, point, code, 160.0, grid, tmp_path / "short")
+    print(f"ss_1p08V_125C, N = 16, TRIM {code}: margin {full.margin_pct:.1f} % with {stages} stages at {full.vreg:.3f} V, "
+          f"{cut.margin_pct:.1f} % with {stages - 2} at {cut.vreg:.3f} V")
+    assert full.margin_pct >= 12.0
+    assert cut.margin_pct < 10.0
+
+
+def test_lock_point_at_tt_n12_holds_on_the_extracted_replica(tmp_path, need_ngspice):
+    design, samples, table = committed()
+    code = table["trim"]["tt"]["12"]
+    point = point_named(design, "tt_1p20V_27C")
+    lock = lock_at(samples, point["name"], code, 120.0)
+
+    done = subprocess.run(["signoff", "extract", "signoff/apadrop.toml", "dldo_replica"], cwd=ROOT, capture_output=True, text=True)
+    extracted = ROOT / "build" / "extracted" / "dldo_replica.spice"
+    if done.returncode != 0 or not extracted.is_file():
+        pytest.fail(f"signoff extract failed: {done.stdout}{done.stderr}")
+    plan = window.load_plan(design, table["margin_stages"])
+    job = window.ring_job(design, plan, point, round(lock.vreg, 4), code, ["replica.spice"], {"replica.spice": extracted.read_text()}, 200)
+    measures = runner.run_one(job, tmp_path).measures
+    print(f"tt_1p20V_27C, N = 12, TRIM {code}: predicted lock {lock.vreg:.4f} V, extracted replica runs at {measures['freg_mhz']:.2f} MHz there")
+    assert measures["freg_mhz"] == pytest.approx(120.0, rel=0.02)

@@ -2,7 +2,13 @@
 
 apadrop sizes, draws and signs off a frequency-referenced digital LDO (FR-DLDO) on IHP SG13G2 for low-voltage 8T SRAM domains. The regulator takes VIN and a 10 MHz reference clock and returns VREG together with a clock F_REG = N x F_REF. A replica oscillator built from the project's own 8T read column sets VREG where the SRAM still reads at F_REG.
 
-The switch array (dldo_switch_array) is the first cell built. The other cells of the plan are listed in signoff/pending until they exist.
+| Cell | What it is | State |
+|---|---|---|
+| dldo_switch_array | 10-bit binary PMOS switch array with its gate drivers, from VIN | drawn, signed off for drc, lvs, pex and load_current |
+| sram8t_cell | the project's 8T bit cell, a 6T latch with a decoupled 2T read port | drawn, drc, lvs and pex in signoff |
+| dldo_replica | replica oscillator built from a 16-cell read column of sram8t_cell | see signoff/pending |
+
+The other cells of the plan are listed in signoff/pending until they exist.
 
 ## Set-up
 
@@ -22,7 +28,8 @@ Run the tests and the sign-off:
 
 | Command | What it does |
 |---|---|
-| `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes cells/dldo_switch_array.spice, layout/dldo_switch_array.toml and runs/sizing/ |
+| `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes cells/dldo_switch_array.spice, layout/dldo_switch_array.toml and runs/sizing/; writes the replica's netlist and layout parameters with the M of runs/window/trim_table.toml |
+| `apadrop size SPEC --window` | also chooses M, draws and extracts the replica, measures its F_REG against VREG at every TRIM code and point of the spec file, and writes the TRIM table and the report under runs/window/ (about an hour on 8 cores; `--schematic` runs it on the schematic) |
 | `make layout` | draws build/gds/dldo_switch_array.gds from the layout parameters with KLayout |
 | `make guard-ring` | runs the guard-ring rule script on the array's GDS |
 | `make signoff` | runs the sign-off configuration signoff/apadrop.toml |
@@ -40,6 +47,37 @@ The spec file (specs/sg13g2_dldo.toml) holds the kit, the VIN range, F_REF, the 
 | SWD | input | dither unit, 1 turns it on |
 
 Bits 0 to 3 and the dither unit are single devices of 1, 2, 4, 8 and 1 units. Bits 4 to 9 are built from segments of 16 units, and bit b holds 2^(b-4) segments. runs/sizing/dldo_switch_array.md gives the chosen unit width and the array current on the schematic, and signoff's report gives it after extraction.
+
+## 8T bit cell
+
+| Port | Direction | Meaning |
+|---|---|---|
+| WBL, WBLB | inout | write bit lines |
+| WWL | input | write word line |
+| RBL | output | read bit line, precharged high and discharged when qb is high |
+| RWL | input | read word line |
+| VDD | supply | VREG |
+| VSS | ground | ground |
+
+The cell is 2.870 x 3.135 um and tiles with every second row mirrored. The hold SNM at VREG = 0.7 V is measured by benches/snm.sp on the cell that `signoff extract` writes. signoff itself does not run this bench (see signoff/pending), so tests/test_snm_bench.py runs it at the three corners:
+
+| Corner | hold_snm_mv |
+|---|---|
+| tt_1p20V_27C | 302.67 |
+| ss_1p08V_125C | 292.40 |
+| ff_1p32V_m40C | 307.07 |
+
+## Replica oscillator
+
+| Port | Direction | Meaning |
+|---|---|---|
+| EN | input | 1 runs the ring, 0 stops it with FREG high |
+| TRIM0 to TRIM3 | input | number of period stages, from the TRIM table of the die's process and N |
+| FREG | output | the replica clock; its high phase is the read window |
+| VREG | supply | regulated supply |
+| VSS | ground | ground |
+
+The read phase runs through the word-line driver, the accessed cell of the 16-cell column, the sense inverter and M margin stages, each of which delays only the rising edge. The precharge phase runs through the bit-line precharge and the period stages that TRIM selects, which delay only the falling edge. The read margin is the time from the sensed read to the end of the high phase, as a share of the period. runs/window/report.md gives the TRIM table, the lock VREG at every point and N, and every miss. Note that TRIM0 and TRIM1 have no effect while TRIM2 and TRIM3 are low, a fault of the present drawing that signoff/pending lists with its fix (plan:replica:trim_reset).
 
 ## Folders
 
