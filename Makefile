@@ -18,15 +18,15 @@ size:
 
 layout: $(GDS)
 
-build/gds/dldo_switch_array.gds: layout/dldo_switch_array.py layout/dldo_switch_array.toml
+build/gds/dldo_switch_array.gds: layout/dldo_switch_array.py layout/dldo_switch_array.toml layout/canvas.py
 	mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_switch_array.toml -rd out=$@
 
-build/gds/sram8t_cell.gds: layout/sram8t_cell.py
+build/gds/sram8t_cell.gds: layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd out=$@
 
-build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/sram8t_cell.py
+build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_replica.toml -rd out=$@
 

@@ -2,18 +2,16 @@
 
 import importlib.util
 import os
+import sys
 import tomllib
 
 import pya
 
-# Layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-}
-LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-CUTS = {"Cont", "Via1", "Via2"}
-MANUFACTURING_GRID = 5
+# Find canvas.py beside this script
+FOLDER = os.path.dirname(os.path.abspath(__file__))
+if FOLDER not in sys.path:
+    sys.path.insert(0, FOLDER)
+from canvas import LAYERS, Canvas, um, um_string
 
 # Rules in nm
 CONTACT = 160
@@ -56,42 +54,9 @@ ROWS = 2
 EDGE_GAP = 450             # strip edge to its rails
 
 
-def snap(value):
-    return int(MANUFACTURING_GRID * round(value / MANUFACTURING_GRID))
-
-
-def um(value):
-    return int(round(float(value) * 1000))
-
-
-def um_string(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
-
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.label_layers = {name: layout.layer(*spec) for name, spec in LABEL_LAYERS.items()}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((int(x0), int(x1)))
-        y0, y1 = sorted((int(y0), int(y1)))
-
-        # Snap a cut's corner only, so that it keeps its size
-        if layer in CUTS:
-            dx, dy = snap(x0) - x0, snap(y0) - y0
-            x0, x1, y0, y1 = x0 + dx, x1 + dx, y0 + dy, y1 + dy
-        else:
-            x0, x1, y0, y1 = snap(x0), snap(x1), snap(y0), snap(y1)
-        if x1 > x0 and y1 > y0:
-            self.cell.shapes(self.layers[layer]).insert(pya.Box(x0, y0, x1, y1))
-
+class ReplicaCanvas(Canvas):
     def centred(self, layer, cx, cy, width, height):
         self.box(layer, cx - width // 2, cy - height // 2, cx + width // 2, cy + height // 2)
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.label_layers[metal]).insert(pya.Text(text, pya.Trans(int(x), int(y))))
 
     def contact_row(self, x0, y0, x1, y1):
         # Centre a row of contacts 0.2 um apart along a tap strip
@@ -157,7 +122,7 @@ class Device:
 class Gate:
     def __init__(self, layout, name):
         self.cell = layout.create_cell(name)
-        self.canvas = Canvas(layout, self.cell)
+        self.canvas = ReplicaCanvas(layout, self.cell)
         self.width = 0
         self.pins = {}             # terminal: (x, y), y from the row's bottom
         self.devices = []
@@ -400,7 +365,7 @@ def outline(layout, cell):
 class Replica:
     def __init__(self, layout, top, params, folder):
         self.layout, self.top = layout, top
-        self.canvas = Canvas(layout, top)
+        self.canvas = ReplicaCanvas(layout, top)
         self.params = params
         self.folder = folder
         self.library = GateLibrary(layout, top.name)

@@ -2,23 +2,22 @@
 
 import math
 import os
+import sys
 import tomllib
 
 import pya
 
-# Layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0),
-}
-LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+# Find canvas.py beside this script
+FOLDER = os.path.dirname(os.path.abspath(__file__))
+if FOLDER not in sys.path:
+    sys.path.insert(0, FOLDER)
+from canvas import LAYERS, Canvas, um, um_string
+
+# Vias and the metals they join
 VIA_METALS = {
     "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
     "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5"),
 }
-CUTS = {"Cont", "Via1", "Via2", "Via3", "Via4"}
-MANUFACTURING_GRID = 5
 
 # Rules in nm
 VIA = 190
@@ -54,40 +53,7 @@ DRIVER_PITCH = 1300
 CHANNEL_LENGTH = "0.13u"
 
 
-def snap(value):
-    return int(MANUFACTURING_GRID * round(value / MANUFACTURING_GRID))
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def um_string(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
-
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.label_layers = {name: layout.layer(*spec) for name, spec in LABEL_LAYERS.items()}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((int(x0), int(x1)))
-        y0, y1 = sorted((int(y0), int(y1)))
-
-        # A cut keeps its size and only its corner is snapped to the grid.
-        if layer in CUTS:
-            dx, dy = snap(x0) - x0, snap(y0) - y0
-            x0, x1, y0, y1 = x0 + dx, x1 + dx, y0 + dy, y1 + dy
-        else:
-            x0, x1, y0, y1 = snap(x0), snap(x1), snap(y0), snap(y1)
-        if x1 > x0 and y1 > y0:
-            self.cell.shapes(self.layers[layer]).insert(pya.Box(x0, y0, x1, y1))
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.label_layers[metal]).insert(pya.Text(text, pya.Trans(int(x), int(y))))
-
+class SwitchCanvas(Canvas):
     def via_array(self, via, x0, y0, x1, y1, margin=VIA_ENCLOSURE):
         def count(span, space):
             return max(0, (span - 2 * margin + space) // (VIA + space))
@@ -277,7 +243,7 @@ def plan_slots(segments, grid=8):
 
 class SwitchArray:
     def __init__(self, layout, top, params):
-        self.canvas = Canvas(layout, top)
+        self.canvas = SwitchCanvas(layout, top)
         self.params = params
         self.fingers = int(params["segment_fingers"])
         self.singles = {bit: um(w) for bit, w in params["singles_um"].items()}

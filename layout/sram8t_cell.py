@@ -1,15 +1,15 @@
 # sram8t_cell layout generator
 
 import os
+import sys
 
 import pya
 
-# Layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "prBoundary": (189, 0),
-}
-LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+# Find canvas.py beside this script
+FOLDER = os.path.dirname(os.path.abspath(__file__))
+if FOLDER not in sys.path:
+    sys.path.insert(0, FOLDER)
+from canvas import Canvas
 
 # Rules in nm
 CONTACT = 160
@@ -38,22 +38,15 @@ READ = 300
 PAD = 2 * ACTIV_OVER_CONTACT + CONTACT
 
 
-class Canvas:
-    def __init__(self, layout, cell):
-        self.cell = cell
-        self.layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.label_layers = {name: layout.layer(*spec) for name, spec in LABEL_LAYERS.items()}
-
+class CellCanvas(Canvas):
     def box(self, layer, x0, y0, x1, y1):
+        # Draw the box as given, because the cell is drawn on the 5 nm grid and needs no snapping
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         self.cell.shapes(self.layers[layer]).insert(pya.Box(x0, y0, x1, y1))
 
     def square(self, layer, cx, cy, side):
         self.box(layer, cx - side // 2, cy - side // 2, cx + side // 2, cy + side // 2)
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.label_layers[metal]).insert(pya.Text(text, pya.Trans(x, y)))
 
     def via1_pad(self, cx, cy, left, right):
         # Keep the endcaps along x and stretch the pad to the 0.09 um2 of M1.d
@@ -81,7 +74,7 @@ def build(layout):
     if not PULL_DOWN == READ == PAD:
         raise ValueError("the pull-down and read strips are drawn as tall as a contact pad")
     cell = layout.create_cell("sram8t_cell")
-    canvas = Canvas(layout, cell)
+    canvas = CellCanvas(layout, cell)
 
     # Place the columns along the storage strip
     # WBL | PGL | q | PDL | VSS | PDR | qb | PGR | WBLB, the VSS contact sits in the read strip below.
