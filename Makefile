@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 CELLS := dldo_switch_array sram8t_cell dldo_replica
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: views size layout test unit signoff after-signoff guard-ring pending clean
+.PHONY: views size layout test unit signoff signoff-ctrl after-signoff guard-ring pending clean
 
 views: size layout
 
@@ -39,13 +39,18 @@ unit:
 signoff: layout
 	signoff run signoff/apadrop.toml
 
+signoff-ctrl:
+	signoff run signoff/dldo_ctrl.toml
+
 after-signoff:
 	$(PYTHON) -m pytest -m signoff tests
 
 pending:
 	@cat signoff/pending
 
-test: views unit signoff after-signoff
+test: views unit icarus signoff signoff-ctrl after-signoff
 
 clean:
 	rm -rf build
+
+include mk/ctrl.mk

@@ -10,6 +10,10 @@ BUDGET = {
     "pex": ("analog DRC, LVS and extraction", 15),
     "spec": ("benches (load and snm 2, loop and step 30, iq 15, sram_rw 36, sram_mc 20)", 103),
     "faults": ("faults", 44),
+    "bench": ("controller sign-off", 20),
+    "coverage": ("controller sign-off", 20),
+    "mutants": ("controller sign-off", 20),
+    "gatesim": ("controller sign-off", 20),
 }
 
 

@@ -33,7 +33,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - In boost, 16 LSB per cycle against a kick of P LSB forms an undamped relay loop, and LOCK can rise far from the lock code.
      - blocking
      - The burst halves at each reversal, sign changes count for LOCK only at one pulse, a run of equal decisions restarts the burst, and LOCK rises only within 2P + 2 LSB of the lock code.
-     - Pending entries for the controller tests and the lock_time row. DR13 questions the halving.
+     - The swing run of tb/dldo_ctrl_tb.sv keeps LOCK low under the boost-swing decision pattern, and the plant run fails unless the code is within 2P + 2 LSB of the target when LOCK rises. The lock_time row is pending. DR13 questions the halving.
    * - DR5
      - An open strap on one segment floats only 2 to 6 % of the width, inside the load margin, so the planted fault could not fail load_current. A floating gate settles near VIN (the kit sets swigate), so the floated devices are off, not on.
      - blocking
@@ -43,7 +43,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - When LOCK rises, the boost ring can stop before the clock switch has let go of fboost, so the loop filter's clock stops while the bench still reads a lock.
      - major
      - The switch's select moves first and the ring stops only after the switch reports fref. On LOCK falling the ring starts before the select moves. A loop run with no filter step in the locked window is void.
-     - Pending entry for the controller's clock-switch test.
+     - The handover run of tb/dldo_ctrl_tb.sv checks the hand-over order and 16 code steps per reference cycle in boost. The test that counts filter clocks at each of the 16 burst phases is a pending entry (plan:test:dldo_ctrl_handover).
    * - DR7
      - Temperature inversion makes ss at -40 C the slowest replica at high VREG and ff at 125 C the fastest at low VREG, so no fixed chain holds VREG inside 0.70 V to VIN - 0.1 V for N = 8 to 16.
      - blocking
@@ -78,7 +78,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - The decision reverses where the phase crosses zero, where the frequency error is largest, so a constant opposite step returns with an equal and opposite code error. Halving the burst at each reversal then swings the code by the same amount each time (40 LSB at ss_1p08V_125C, N = 16), and the kick removes under 1 LSB per reversal.
      - blocking
      - At each reversal after the first, the accumulator is loaded with the mean of the codes at the last two reversals before the burst halves. The controller issue decides the final form with the Icarus plant model.
-     - Pending entry for the controller's boost test.
+     - rtl/dldo_ctrl.v loads the mean of the last two reversal codes at each reversal after the first. The Icarus and Verilator runs plant and retarget (tb/dldo_ctrl_tb.sv) lock within 2P + 2 LSB of the target with it. The loop bench that would show it at every corner is pending.
    * - DR14
      - read_margin_mc draws 40 samples at N = 8 and 16 at each of three corners, 240 in all, while the budget holds 80. At 0.25 core-minutes each that is 60 core-minutes, and CI rises to about 237 core-minutes against 200.
      - major

@@ -12,8 +12,11 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def listed_patches():
-    config = tomllib.loads((ROOT / "signoff" / "apadrop.toml").read_text())
-    return {fault["patch"] for fault in config.get("fault", []) if "patch" in fault}
+    listed = set()
+    for name in ("apadrop.toml", "dldo_ctrl.toml"):
+        config = tomllib.loads((ROOT / "signoff" / name).read_text())
+        listed |= {fault["patch"] for fault in config.get("fault", []) if "patch" in fault}
+    return listed
 
 
 def test_every_patch_is_listed():

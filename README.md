@@ -7,12 +7,13 @@ apadrop sizes, draws and signs off a frequency-referenced digital LDO (FR-DLDO) 
 | dldo_switch_array | 10-bit binary PMOS switch array with its gate drivers, from VIN | drawn, signed off for drc, lvs, pex and load_current |
 | sram8t_cell | the project's 8T bit cell, a 6T latch with a decoupled 2T read port | drawn, drc, lvs and pex in signoff |
 | dldo_replica | replica oscillator built from a 16-cell read column of sram8t_cell | see signoff/pending |
+| dldo_ctrl | loop controller RTL: divider, bang-bang PFD, loop filter, sigma-delta, boost and lock detector, clock switch | function group in signoff/dldo_ctrl.toml, see signoff/pending |
 
 The other cells of the plan are listed in signoff/pending until they exist.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, KLayout, Magic, Netgen and the sign-off command `signoff` on your PATH, and Python 3.11 with numpy, scipy, jinja2, pytest and the klayout module (`pip install -e ".[test]" klayout`).
+You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, KLayout, Magic, Netgen, Icarus Verilog, Verilator, Yosys and the sign-off command `signoff` on your PATH, and Python 3.11 with numpy, scipy, jinja2, pytest and the klayout module (`pip install -e ".[test]" klayout`).
 
 Build every view from the spec file:
 
@@ -22,7 +23,7 @@ Run the tests and the sign-off:
 
     make test
 
-`make test` runs the unit tests, `signoff run signoff/apadrop.toml` and then the tests that read the sign-off report. `signoff` is the project's sign-off tool. A design is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which `make pending` prints.
+`make test` runs the unit tests, the controller's Icarus tests, `signoff run signoff/apadrop.toml`, `signoff run signoff/dldo_ctrl.toml` and then the tests that read the sign-off report. `signoff` is the project's sign-off tool. A design is signed off only when the last line that `signoff run` prints is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending, which `make pending` prints.
 
 ## Commands
 
@@ -79,6 +80,22 @@ The cell is 2.870 x 3.135 um and tiles with every second row mirrored. The hold 
 
 The read phase runs through the word-line driver, the accessed cell of the 16-cell column, the sense inverter and M margin stages, each of which delays only the rising edge. The precharge phase runs through the bit-line precharge and the period stages that TRIM selects, which delay only the falling edge. The read margin is the time from the sensed read to the end of the high phase, as a share of the period. runs/window/report.md gives the TRIM table, the lock VREG at every point and N, and every miss. Note that TRIM0 and TRIM1 have no effect while TRIM2 and TRIM3 are low, a fault of the present drawing that signoff/pending lists with its fix (plan:replica:trim_reset).
 
+## Loop controller
+
+| Port | Direction | Meaning |
+|---|---|---|
+| fref | clock | 10 MHz reference |
+| freg | clock | level-shifted replica clock, divided by n |
+| fboost | clock | boost ring clock |
+| n | input | divider ratio |
+| enable | input | 0 holds the loop at start (code 0, every switch off) |
+| sw[9:0] | output | binary switch code |
+| swd | output | dither unit, from the sigma-delta on the 5 fraction bits |
+| lock | output | loop locked |
+| boost_en | output | runs the boost ring |
+
+`make icarus` runs the Icarus tests of tb/dldo_ctrl_tb.sv (plant, retarget, swing, handover and rails), and `make signoff-ctrl` runs the block sign-off, whose later checks wait for the synthesis and layout flow.
+
 ## Folders
 
 | Folder | Contents |
@@ -92,4 +109,5 @@ The read phase runs through the word-line driver, the accessed cell of the 16-ce
 | doc/ | design review table |
 | tests/ | pytest, with tests/cases (own inputs) and tests/faults (planted faults) |
 | runs/ | sizing and characterisation reports |
-| rtl/, tb/, designs/, flow/, models/, lef/ | controller, model and abstract views, not built yet |
+| rtl/, tb/, designs/, mk/ | controller RTL, its testbench, design.json and make targets |
+| flow/, models/, lef/ | controller flow, Verilog-A model and abstract views, not built yet |
