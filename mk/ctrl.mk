@@ -2,7 +2,7 @@
 
 CTRL_RTL := rtl/dldo_sync.v rtl/dldo_ctrl.v
 CTRL_TB := tb/dldo_ctrl_tb.sv
-CTRL_TESTS := plant retarget swing handover rails
+CTRL_TESTS := plant retarget swing handover rails restart window floor clocks
 
 .PHONY: icarus ctrl-bench
 

@@ -144,14 +144,14 @@ module dldo_ctrl #(
     // Loop filter
     reg  [14:0] acc;
     reg  [14:0] code;
-    reg         last_up;
+    reg         last_down;
     reg  [9:0]  reversal_code;
     reg         reversal_seen;
     wire [5:0]  step = ref_on ? I : 6'd32;
     wire [15:0] raised = {1'b0, acc} + {10'd0, step};
     wire [14:0] climbed = raised[15] ? FULL : raised[14:0];
     wire [14:0] fallen = (acc < {9'd0, step}) ? 15'd0 : acc - {9'd0, step};
-    wire        boost_reversal = ~ref_on & (decision != last_up);
+    wire        boost_reversal = ~ref_on & (decision == last_down);
     wire [10:0] mean = {1'b0, acc[14:5]} + {1'b0, reversal_code};
     reg  [14:0] acc_next;
     always @(*)
@@ -162,17 +162,19 @@ module dldo_ctrl #(
     wire [15:0] kicked_up = {1'b0, acc_next} + P;
     wire [14:0] kicked = decision ? (kicked_up[15] ? FULL : kicked_up[14:0])
                                   : ((acc_next < P) ? 15'd0 : acc_next - P);
+    // The filter clock is stopped in reset, and a reset already high at time zero gives these
+    // flops no edge in simulation. Their reset values are all zero, so power-up matches a restart.
     always @(posedge filter_clock or posedge ref_reset)
         if (ref_reset) begin
             acc           <= 15'd0;
             code          <= 15'd0;
-            last_up       <= 1'b1;
+            last_down     <= 1'b0;
             reversal_code <= 10'd0;
             reversal_seen <= 1'b0;
         end else begin
-            acc     <= acc_next;
-            code    <= ref_on ? kicked : acc_next;
-            last_up <= decision;
+            acc       <= acc_next;
+            code      <= ref_on ? kicked : acc_next;
+            last_down <= ~decision;
             if (ref_on) reversal_seen <= 1'b0;
             else if (boost_reversal) begin
                 reversal_code <= acc[14:5];

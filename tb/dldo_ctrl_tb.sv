@@ -98,14 +98,21 @@ module dldo_ctrl_tb;
 
     // Direct decision drive
     // A DN cycle needs two divider edges: the first clears the pending UP, the second sets DN.
-    reg [1:0] drive = 2'd0;
+    // Drive 4 gives exactly four freg edges, which with n = 2 shows when the divider leaves reset.
+    reg [2:0] drive = 3'd0;
     always begin
         #(period_ns * 0.55);
-        if (!plant_on && drive == 2'd2) begin
+        if (!plant_on && drive == 3'd2) begin
             repeat (20) begin
                 #1.0 freg = 1'b1;
                 #1.0 freg = 1'b0;
             end
+        end else if (!plant_on && drive == 3'd4) begin
+            repeat (4) begin
+                #1.0 freg = 1'b1;
+                #1.0 freg = 1'b0;
+            end
+            #32.0;
         end else begin
             #40.0;
         end
@@ -113,7 +120,7 @@ module dldo_ctrl_tb;
     end
 
     always begin
-        if (!plant_on && drive == 2'd3) begin
+        if (!plant_on && drive == 3'd3) begin
             #1.0 freg = 1'b1;
             #1.0 freg = 1'b0;
         end else begin
@@ -133,7 +140,8 @@ module dldo_ctrl_tb;
                 $display("sw %b swd %b lock %b", sw, swd, lock);
                 fail("enable low does not hold the start");
             end
-            enable = 1'b1;
+            // Raise enable away from the fref edge to avoid a race with the synchroniser
+            #(period_ns / 4.0) enable = 1'b1;
             $display("enabled at cycle %0d", cycles);
         end
     endtask
@@ -233,10 +241,10 @@ module dldo_ctrl_tb;
         integer turn;
         begin
             n = 6'd8;
-            drive = 2'd1;
+            drive = 3'd1;
             start();
             for (turn = 0; turn < 25; turn = turn + 1) begin
-                if (turn > 0) drive = turn[0] ? 2'd2 : 2'd1;
+                if (turn > 0) drive = turn[0] ? 3'd2 : 3'd1;
                 repeat (20) begin
                     @(posedge fref);
                     if (lock) fail("lock rose on the boost swing");
@@ -254,7 +262,7 @@ module dldo_ctrl_tb;
             n = 6'd8;
             start();
             for (phase = 0; phase < 17; phase = phase + 1) begin
-                drive = phase[0] ? 2'd2 : 2'd1;
+                drive = phase[0] ? 3'd2 : 3'd1;
                 if (phase == 0) expect_climb(16, 24);
                 else begin
                     count = 0;
@@ -269,7 +277,7 @@ module dldo_ctrl_tb;
                 boost_half = 1.0 + phase / 160.0;
                 count = 0;
                 while (!lock && count < 80) begin
-                    drive = drive == 2'd1 ? 2'd2 : 2'd1;
+                    drive = drive == 3'd1 ? 3'd2 : 3'd1;
                     @(posedge fref);
                     count = count + 1;
                 end
@@ -288,7 +296,7 @@ module dldo_ctrl_tb;
         begin
             n = 6'd8;
             start();
-            drive = 2'd0;
+            drive = 3'd0;
             expect_climb(16, 8);
             count = 0;
             while (sw != 10'd1023 && count < 100) begin
@@ -299,15 +307,17 @@ module dldo_ctrl_tb;
             wait_cycles(40);
             if (sw != 10'd1023 || lock) fail("full scale not held");
             $display("full scale held at cycle %0d", cycles);
-            drive = 2'd3;
+            drive = 3'd3;
             wait_cycles(100);
             if (sw != 10'd0) fail("no fall to zero with a fast divider");
-            repeat (40) begin
-                @(posedge fref);
+            // Check on every divider edge, so a single dither pulse is seen
+            count = cycles;
+            while (cycles < count + 40) begin
+                @(negedge freg);
                 if (sw != 10'd0 || swd != 1'b0) fail("zero not held");
             end
             $display("zero held at cycle %0d", cycles);
-            drive = 2'd0;
+            drive = 3'd0;
             expect_climb(8, 3);
             enable = 1'b0;
             #1;
@@ -315,10 +325,151 @@ module dldo_ctrl_tb;
             wait_cycles(3);
             enable = 1'b1;
             expect_climb(16, 6);
-            drive = 2'd3;
+            drive = 3'd3;
             wait_cycles(1);
             expect_climb(-8, 2);
             $display("first reversal after restart steps by the halved burst");
+        end
+    endtask
+
+    // Decision script, one drive code per reference cycle
+    // Mode 1 records the outputs after every edge and mode 2 compares them with the record.
+    reg [9:0] trace_sw [0:63];
+    reg [2:0] trace_flags [0:63];
+
+    task automatic play(input string script, input integer mode);
+        integer i;
+        reg [2:0] flags;
+        begin
+            for (i = 0; i < script.len(); i = i + 1) begin
+                drive = script[i] - "0";
+                @(posedge fref);
+                #1;
+                flags = {lock, boost_en, swd};
+                if (mode == 1) begin
+                    trace_sw[i] = sw;
+                    trace_flags[i] = flags;
+                end else if (mode == 2 && (trace_sw[i] !== sw || trace_flags[i] !== flags)) begin
+                    $display("step %0d: code %0d flags %b, power-up gave %0d flags %b",
+                             i, sw, flags, trace_sw[i], trace_flags[i]);
+                    fail("restart differs from power-up");
+                end
+            end
+        end
+    endtask
+
+    // Restart while bursting, then repeat the power-up script
+    // The 4 in the script is the first divider activity after enable, so it exposes a slow or
+    // early release of the divider reset.
+    task automatic run_restart;
+        string script;
+        begin
+            script = "111111411112221121211222";
+            n = 6'd2;
+            drive = 3'd1;
+            start();
+            play(script, 1);
+            $display("power-up script done at cycle %0d, code %0d", cycles, sw);
+            #30 enable = 1'b0;
+            drive = 3'd1;
+            $display("enable dropped in a burst at cycle %0d", cycles);
+            start();
+            play(script, 2);
+            $display("restart matched power-up over %0d cycles", script.len());
+        end
+    endtask
+
+    // Lock detector window bound
+    // After four reversals the detector counts, and eight changes within 32 cycles give lock.
+    task automatic run_window;
+        string lead;
+        string changes;
+        begin
+            lead = "111112121111";
+            changes = "2222111122221111222211112222";
+            n = 6'd8;
+            drive = 3'd1;
+            start();
+            play({lead, changes, "2"}, 0);
+            if (lock) fail("lock before the eighth change");
+            play("1", 0);
+            if (lock) fail("lock with the eighth change past the window");
+            $display("eighth change one cycle past the window: no lock");
+            start();
+            play({lead, changes}, 0);
+            if (lock) fail("lock before the eighth change");
+            play("1", 0);
+            if (!lock) fail("no lock with the eighth change on the last window cycle");
+            $display("eighth change on the last window cycle: lock at cycle %0d", cycles);
+        end
+    endtask
+
+    // Accumulator floor at burst size 1
+    // One pulse of 32 per cycle must step the code down by exactly one LSB all the way to zero.
+    task automatic run_floor;
+        integer last;
+        integer count;
+        begin
+            n = 6'd8;
+            drive = 3'd1;
+            start();
+            play("11111212122", 0);
+            $display("burst size 1 reached at code %0d", sw);
+            last = sw;
+            count = 0;
+            while (count < 26) begin
+                @(posedge fref);
+                #1;
+                if (sw != (last > 0 ? last - 1 : 0)) begin
+                    $display("code %0d after %0d", sw, last);
+                    fail("fall to the floor not in single steps");
+                end
+                last = sw;
+                count = count + 1;
+            end
+            if (sw != 10'd0 || lock) fail("floor not reached");
+            $display("stepped down to zero and held, cycle %0d", cycles);
+        end
+    endtask
+
+    // Lock and unlock at several ring speeds and lock instants
+    // Filter clocks are seen at the ports as code steps, 16 per cycle in a full burst and at
+    // most one LSB per cycle on the reference.
+    task automatic run_clocks;
+        integer phase;
+        integer i;
+        integer last;
+        integer moved;
+        integer full;
+        integer locked;
+        begin
+            n = 6'd8;
+            drive = 3'd1;
+            start();
+            for (phase = 0; phase < 8; phase = phase + 1) begin
+                boost_half = 1.0 + phase / 7.0;
+                full = 0;
+                locked = 0;
+                for (i = 0; i < 60; i = i + 1) begin
+                    if (i >= 6 + phase % 3 && i < 30) drive = drive == 3'd1 ? 3'd2 : 3'd1;
+                    else drive = 3'd1;
+                    last = sw;
+                    @(posedge fref);
+                    #1;
+                    moved = sw - last;
+                    if (moved < 0) moved = -moved;
+                    if (moved == 16) full = full + 1;
+                    if (lock && !boost_en) begin
+                        locked = locked + 1;
+                        if (moved > 1) begin
+                            $display("phase %0d cycle %0d: code moved %0d while locked", phase, i, moved);
+                            fail("more than one filter step per locked cycle");
+                        end
+                    end
+                end
+                $display("phase %0d: full bursts %0d, locked cycles %0d", phase, full, locked);
+                if (full == 0 || locked < 30) fail("hand-over pattern wrong");
+            end
         end
     endtask
 
@@ -331,6 +482,10 @@ module dldo_ctrl_tb;
         else if (test_name == "swing") run_swing();
         else if (test_name == "handover") run_handover();
         else if (test_name == "rails") run_rails();
+        else if (test_name == "restart") run_restart();
+        else if (test_name == "window") run_window();
+        else if (test_name == "floor") run_floor();
+        else if (test_name == "clocks") run_clocks();
         else fail("unknown test");
         $display("BENCH PASS");
         $finish;

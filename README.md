@@ -7,7 +7,7 @@ apadrop sizes, draws and signs off a frequency-referenced digital LDO (FR-DLDO) 
 | dldo_switch_array | 10-bit binary PMOS switch array with its gate drivers, from VIN | drawn, signed off for drc, lvs, pex and load_current |
 | sram8t_cell | the project's 8T bit cell, a 6T latch with a decoupled 2T read port | drawn, drc, lvs and pex in signoff |
 | dldo_replica | replica oscillator built from a 16-cell read column of sram8t_cell | see signoff/pending |
-| dldo_ctrl | loop controller RTL: divider, bang-bang PFD, loop filter, sigma-delta, boost and lock detector, clock switch | function group in signoff/dldo_ctrl.toml, see signoff/pending |
+| dldo_ctrl | loop controller RTL: divider, bang-bang PFD, loop filter, sigma-delta, boost and lock detector, clock switch | function group signed off in signoff/dldo_ctrl.toml, the rest in signoff/pending |
 
 The other cells of the plan are listed in signoff/pending until they exist.
 
@@ -94,7 +94,7 @@ The read phase runs through the word-line driver, the accessed cell of the 16-ce
 | lock | output | loop locked |
 | boost_en | output | runs the boost ring |
 
-`make icarus` runs the Icarus tests of tb/dldo_ctrl_tb.sv (plant, retarget, swing, handover and rails), and `make signoff-ctrl` runs the block sign-off, whose later checks wait for the synthesis and layout flow.
+`make icarus` runs the Icarus tests of tb/dldo_ctrl_tb.sv (plant, retarget, swing, handover, rails, restart, window, floor and clocks), and `make signoff-ctrl` runs the block sign-off, whose design, bench, coverage and mutants checks pass and whose later checks wait for the synthesis and layout flow.
 
 ## Folders
 
