@@ -59,6 +59,7 @@ def run_window(design, arguments, say=print):
     command = f"apadrop size {design['path']} --window" + (" --schematic" if arguments.schematic else "")
     choice, misses = window.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, f"{kind}, {commit_text()}", command, say)
     say(f"{len(misses)} misses; see runs/window/report.md")
+    window.require_window(misses)
 
 
 def main(argv=None):

@@ -30,7 +30,7 @@ Run the tests and the sign-off:
 | Command | What it does |
 |---|---|
 | `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes cells/dldo_switch_array.spice, layout/dldo_switch_array.toml and runs/sizing/; writes the replica's netlist and layout parameters with the M of runs/window/trim_table.toml |
-| `apadrop size SPEC --window` | also chooses M, draws and extracts the replica, measures its F_REG against VREG at every TRIM code and point of the spec file, and writes the TRIM table and the report under runs/window/ (about an hour on 8 cores; `--schematic` runs it on the schematic) |
+| `apadrop size SPEC --window` | also chooses M, draws and extracts the replica, measures its F_REG against VREG at every TRIM code and point of the spec file, and writes the TRIM table and the report under runs/window/ (about an hour on 8 cores; `--schematic` runs it on the schematic); it exits with 1 when a lock point misses the window |
 | `make layout` | draws build/gds/dldo_switch_array.gds from the layout parameters with KLayout |
 | `make guard-ring` | runs the guard-ring rule script on the array's GDS |
 | `make signoff` | runs the sign-off configuration signoff/apadrop.toml |
