@@ -7,6 +7,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 CELLS := dldo_switch_array sram8t_cell dldo_replica
+
+# The kit's PCell library writes fixed file names into TMPDIR when it loads, so parallel runs each get their own.
+draw = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $< $(1) -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: views size layout test unit signoff signoff-ctrl after-signoff guard-ring pending clean
@@ -20,15 +23,15 @@ layout: $(GDS)
 
 build/gds/dldo_switch_array.gds: layout/dldo_switch_array.py layout/dldo_switch_array.toml layout/canvas.py
 	mkdir -p $(@D)
-	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_switch_array.toml -rd out=$@
+	$(call draw,-rd params=layout/dldo_switch_array.toml)
 
 build/gds/sram8t_cell.gds: layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
-	$(KLAYOUT) -zz -r $< -rd out=$@
+	$(call draw,)
 
 build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
-	$(KLAYOUT) -zz -r $< -rd params=layout/dldo_replica.toml -rd out=$@
+	$(call draw,-rd params=layout/dldo_replica.toml)
 
 guard-ring: build/gds/dldo_switch_array.gds
 	$(PYTHON) layout/rules/guard_ring.py $<
