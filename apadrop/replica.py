@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 COLUMN = 16
-PORTS_FIXED = ["EN", "FREG", "VREG", "VSS"]
 
 
 @dataclass(frozen=True)
@@ -19,9 +18,6 @@ class ReplicaPlan:
 
     def ports(self):
         return ["EN", *self.trim_ports(), "FREG", "VREG", "VSS"]
-
-    def period_stages(self, code):
-        return self.base_period_stages + code
 
     def codes(self):
         return range(2**self.trim_bits)

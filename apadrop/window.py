@@ -4,6 +4,8 @@ import csv
 import hashlib
 import io
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,7 +117,6 @@ def _measure_batch(spec, plan, includes, files, wanted, estimate, root, tag, say
             jobs.append(job)
             keys[job.name] = (point, vreg, code)
         results, failures = run_tolerant(jobs, root, say)
-        pending = []
         for name, result in results.items():
             point, vreg, code = keys[name]
             samples.append(to_sample(point["name"], vreg, code, result.measures, plan.margin_stages))
@@ -142,9 +143,6 @@ def finished(job, root):
 
 def run_tolerant(jobs, root, say):
     """Run every job; the errors of failed runs come back by name. A deck already run in its folder is not run again."""
-    from concurrent.futures import ThreadPoolExecutor, as_completed
-    import os
-
     results, failures = {}, {}
     for job in jobs:
         if (earlier := finished(job, root)) is not None:
