@@ -65,16 +65,23 @@ def run_window(design, arguments, say=print):
 
 
 def run_model(design, arguments, say=print):
-    settings = loop.Settings(integral=arguments.integral, proportional=arguments.proportional)
+    settings = loop.settings_of(design)
     started = time.process_time()
     results = loop.model(design, settings, say=say)
     seconds = time.process_time() - started
     command = f"apadrop model {design['path']}"
-    folder = Path(arguments.out) / "runs" / "model"
+    root = Path(arguments.out)
+    attempts = root / "runs" / "model" / "attempts.md"
+    folder = root / "runs" / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.md").write_text(loop.report_text(results, settings, commit_text(), command, seconds))
+    text = loop.report_text(results, settings, cout.plan(design).capacitance_pf(), commit_text(), command, seconds,
+                            attempts.read_text() if attempts.is_file() else "")
+    (folder / "report.md").write_text(text)
+    header = root / loop.HEADER
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(loop.header_text(settings, design["path"]))
     misses = sum(bool(result.problems) for result in results)
-    say(f"{len(results)} runs in {seconds:.2f} s; {misses} miss; wrote {folder / 'report.md'}")
+    say(f"{len(results)} runs in {seconds:.2f} s on one core; {misses} miss; wrote {folder / 'report.md'} and {header}")
     return 1 if misses else 0
 
 
@@ -97,8 +104,6 @@ def main(argv=None):
     discrete = commands.add_parser("model", help="step the loop at every corner, N and load on the plant tables")
     discrete.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")
     discrete.add_argument("--out", default=".", help="project root to write runs/model/report.md under")
-    discrete.add_argument("--integral", type=int, default=4, help="I, in 32nds of an LSB")
-    discrete.add_argument("--proportional", type=int, default=16, help="P, in 32nds of an LSB")
     arguments = parser.parse_args(argv)
 
     try:

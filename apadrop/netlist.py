@@ -3,6 +3,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .spec import SpecError
+
 BITS = 10
 SINGLE_BITS = 4
 SEGMENT_UNITS = 16
@@ -10,6 +12,53 @@ SEGMENT_FINGERS = 2
 CHANNEL_UM = 0.13
 DRIVER_P_UM = 1.0
 DRIVER_N_UM = 0.5
+
+# rppd at res_typ and 27 C: the model widens the body twice by 6 nm and adds 35 ohm um at each head
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_GAIN_UM = 0.012
+RPPD_HEAD_OHM_UM = 35.0
+RPPD_MIN_LENGTH_UM = 0.5
+RPPD_GRID_UM = 0.01
+
+
+@dataclass
+class Bleeder:
+    segments: int
+    width_um: float
+    length_um: float
+
+    @classmethod
+    def from_spec(cls, array):
+        """Size rppd segments in series for the spec's bleeder_kohm at res_typ and 27 C."""
+        for key in ("bleeder_kohm", "bleeder_width_um", "bleeder_segments"):
+            if key not in array:
+                raise SpecError(f"array.{key}: missing")
+        kohm, width, segments = array["bleeder_kohm"], array["bleeder_width_um"], array["bleeder_segments"]
+        if isinstance(kohm, bool) or not isinstance(kohm, (int, float)) or not kohm > 0:
+            raise SpecError(f"array.bleeder_kohm: expected a positive number, got {kohm!r}")
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
+            raise SpecError(f"array.bleeder_width_um: expected a positive number, got {width!r}")
+        if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+            raise SpecError(f"array.bleeder_segments: expected a count of 1 or more, got {segments!r}")
+        if segments % 2:
+            raise SpecError(f"array.bleeder_segments: {segments} is odd, and the layout needs both ends at the top")
+
+        # Solve each segment's body length, then round it to the grid
+        head_ohm = 2 * RPPD_HEAD_OHM_UM / width
+        body_ohm = kohm * 1000 / segments - head_ohm
+        length = round(body_ohm * (width + RPPD_WIDTH_GAIN_UM) / RPPD_SHEET_OHM / RPPD_GRID_UM) * RPPD_GRID_UM
+        if length < RPPD_MIN_LENGTH_UM:
+            raise SpecError(f"array.bleeder_kohm: {kohm} kohm in {segments} segments of {width} um gives "
+                            f"{length:.2f} um, under rppd's least length of {RPPD_MIN_LENGTH_UM} um")
+        return cls(segments, float(width), round(length, 3))
+
+    def typical_kohm(self):
+        segment = RPPD_SHEET_OHM * self.length_um / (self.width_um + RPPD_WIDTH_GAIN_UM)
+        segment += 2 * RPPD_HEAD_OHM_UM / self.width_um
+        return self.segments * segment / 1000
+
+    def nodes(self):
+        return ["VREG"] + [f"bleed{index}" for index in range(1, self.segments)] + ["VSS"]
 
 
 @dataclass
@@ -23,6 +72,7 @@ class ArrayPlan:
     msb_segment_units: int = SEGMENT_UNITS
     singles: dict = field(default_factory=dict)
     segments: dict = field(default_factory=dict)
+    bleeder: Bleeder = None
 
     @classmethod
     def from_unit(cls, unit_um, fingers=SEGMENT_FINGERS, channel_um=CHANNEL_UM):
@@ -73,6 +123,14 @@ def schematic(plan, source):
                 f"xs{bit}_{index} VREG g{bit} VIN VIN sg13_lv_pmos w={_um(plan.segment_width(bit))} "
                 f"l={_um(plan.channel_um)} ng={plan.segment_fingers}"
             )
+
+    if plan.bleeder:
+        bleeder = plan.bleeder
+        lines.append("* bleeder")
+        nodes = bleeder.nodes()
+        for index in range(bleeder.segments):
+            lines.append(f"xbleed{index} {nodes[index]} {nodes[index + 1]} VSS rppd "
+                         f"w={_um(bleeder.width_um)} l={_um(bleeder.length_um)}")
     lines.append(".ends dldo_switch_array")
     return "\n".join(lines) + "\n"
 
@@ -92,6 +150,10 @@ def layout_parameters(plan, source):
     lines += [f'"{bit}" = {round(units * plan.unit_um, 3)}' for bit, units in plan.singles.items()]
     for bit, count in plan.segments.items():
         lines += ["", f'[segments."{bit}"]', f"count = {count}", f"width_um = {plan.segment_width(bit)}"]
+    if plan.bleeder:
+        bleeder = plan.bleeder
+        lines += ["", "[bleeder]", f"segments = {bleeder.segments}", f"width_um = {bleeder.width_um}",
+                  f"length_um = {bleeder.length_um}"]
     return "\n".join(lines) + "\n"
 
 

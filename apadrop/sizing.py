@@ -10,6 +10,7 @@ from . import netlist, runner
 
 PROBE_FINGER_UM = 2.0
 SIGNOFF_CORNERS = (("tt", 27), ("ss", 125), ("ff", -40))
+RES_CORNERS = {"ss": "wcs", "ff": "bcs"}
 MAX_STEPS = 20
 
 
@@ -86,7 +87,8 @@ def load_jobs(spec, plan, corners, tag):
     netlist_text = netlist.schematic(plan, spec["path"])
     jobs = []
     for process, temp in corners:
-        context = dict(process=process, temp=temp, vin=spec["sweep"]["vin"][process], dropout=spec["load"]["dropout_mv"] / 1000)
+        context = dict(process=process, res=RES_CORNERS.get(process, "typ"), temp=temp, vin=spec["sweep"]["vin"][process],
+                       dropout=spec["load"]["dropout_mv"] / 1000)
         jobs.append(runner.Job(f"load_{tag}_{process}_{temp:g}C", "array_load.sp.j2", context, measures=("imax_ma",), files={"array.spice": netlist_text}))
     return jobs
 
@@ -160,8 +162,13 @@ def report(spec, points, currents, worst, plan, corner_imax):
         f"| Unit width | {plan.unit_um:.2f} um |",
         f"| Segment | {plan.segment_units} units, {plan.segment_fingers} fingers of {plan.segment_width('4') / plan.segment_fingers:.2f} um |",
         f"| Switched width, dither unit included | {plan.width_um():.2f} um |",
+        f"| Bleeder, VREG to VSS | {plan.bleeder.segments} rppd in series, {plan.bleeder.width_um:g} x {plan.bleeder.length_um:g} um each, "
+        f"{plan.bleeder.typical_kohm():.2f} kohm at res_typ and 27 C |",
         "",
         "## Array current on the schematic",
+        "",
+        "The unit is chosen on the switches alone. The currents below are taken at the VREG port, so the bleeder's current is "
+        "subtracted from them.",
         "",
         "| Corner | imax_ma | Margin |",
         "|---|---|---|",
@@ -182,7 +189,13 @@ def csv(spec, corner_imax):
 def size(spec, root, out, say=print):
     """Size the array and write its views; nothing is written unless every step passed."""
     root, out = Path(root), Path(out)
+    bleeder = netlist.Bleeder.from_spec(spec["array"])
+
+    # Choose the unit on the switches alone, then check the array with its bleeder
+    # The bleeder's 0.1 mA would take the ss margin under its target and grow every switch by a grid step.
     points, currents, worst, plan, imax = choose(spec, root, say)
+    plan.bleeder = bleeder
+    say(f"bleeder: {bleeder.segments} rppd of {bleeder.width_um:g} x {bleeder.length_um:g} um, {bleeder.typical_kohm():.3f} kohm at res_typ")
     say("checking the chosen array at the sign-off corners")
     results = runner.run_all(load_jobs(spec, plan, SIGNOFF_CORNERS, "final"), root, say=say)
     corner_imax = {(process, temp): results[f"load_final_{process}_{temp:g}C"].measures["imax_ma"] for process, temp in SIGNOFF_CORNERS}

@@ -52,6 +52,9 @@ SCHEMA = {
         "margin_min": Key(float, 0.0, 1.0),
         "margin_max": Key(float, 0.0, 1.0),
         "margin_target": Key(float, 0.0, 1.0),
+        "bleeder_kohm": Key(float, 1.0, 100.0),
+        "bleeder_width_um": Key(float, 0.5, 10.0),
+        "bleeder_segments": Key(int, 1, 8),
     },
     "sweep": {
         "processes": Key(list, choices=PROCESSES, item=str),
@@ -77,6 +80,18 @@ SCHEMA = {
         "skip_cycles": Key(int, 1, 10),
         "measured_cycles": Key(int, 1, 20),
         "point": Key(list, item=dict),
+    },
+    # Steps in units of 1 / 2^fraction_bits LSB, as the controller's parameters
+    "loop": {
+        "fraction_bits": Key(int, 1, 16),
+        "integral": Key(int, 1, 65535),
+        "integral_shift": Key(int, 2, 26),
+        "kick": Key(int, 0, 65535),
+        "kick_shift": Key(int, 2, 26),
+        "pulse": Key(int, 1, 65536),
+        "pulse_shift": Key(int, 0, 9),
+        "window": Key(int, 1, 255),
+        "lock_changes": Key(int, 1, 15),
     },
     # MIM.g caps a unit at 75 x 75 um, and signoff's lvs and pex took 2 s on 64 units
     "cout": {

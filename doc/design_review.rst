@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The regulator's plan was checked against its requirements before the first cell was drawn. This table keeps each finding in the project's terms, with the case that fails, its severity, the fix taken, and the test, run or pending entry that covers it. DR1 to DR9 come from the first reading of the plan. DR10 to DR14 are cases found later by reading the plan and the specification; none of them was simulated, because every part they concern is still unbuilt. DR15 to DR17 were found by the first window study and at the review of the replica.
+The regulator's plan was checked against its requirements before the first cell was drawn. This table keeps each finding in the project's terms, with the case that fails, its severity, the fix taken, and the test, run or pending entry that covers it. DR1 to DR9 come from the first reading of the plan. DR10 to DR14 are cases found later by reading the plan and the specification; none of them was simulated, because every part they concern is still unbuilt. DR15 to DR17 were found by the first window study and at the review of the replica. DR18 to DR20 came from a reading of the plan's analog core and table-driven loop bench, with a rough discrete loop model and short ngspice runs.
 
 A pending entry is a row of signoff/pending, which CI prints.
 
@@ -28,7 +28,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - At ff_1p32V_m40C, N = 8 one LSB moves VREG by 19 to 28 mV, so a loop that steps whole LSBs limit-cycles over 150 to 300 mV.
      - blocking
      - A 15-bit accumulator with 5 fraction bits, a first-order sigma-delta on the dither unit, and I and P in 32nds of an LSB. C_OUT, I and P are chosen with the loop model for at most 20 mV.
-     - Pending entries for the loop model and the ripple row.
+     - tests/test_loop.py (test_whole_lsb_steps_limit_cycle_and_the_fraction_bits_do_not at ff_1p32V_m40C, N = 8, 5 mA, and test_millivolts_per_lsb_match_one_unit_over_the_output_conductance, within 10 %). The loop model (runs/model/report.md) chose 10 fraction bits and steps that scale with the code. The ripple row is pending until the loop bench.
    * - DR4
      - In boost, 16 LSB per cycle against a kick of P LSB forms an undamped relay loop, and LOCK can rise far from the lock code.
      - blocking
@@ -63,22 +63,22 @@ A pending entry is a row of signoff/pending, which CI prints.
      - A loop run that never locks prints its simulated time as lock_us. With updn_swap the accumulator sits at 0 and the run stops at the rail after 64 cycles (6.4 us), and a hunting loop stops after 500 cycles (50 us). Both pass a limit of at most 50 us, so lock_time can't fail for a loop that never locks.
      - blocking
      - A run that ends without LOCK held over the whole locked window prints lock_us = 1000, far above the limit, whatever its simulated time.
-     - Pending entry for the loop bench, which carries this rule.
+     - tests/test_loop.py (test_swapped_decisions_never_lock prints lock_us = 1000). The loop bench and updn_swap on spec:lock_time are pending.
    * - DR11
      - At no load only the replica and about one unit load VREG, so the output pole moves to about 1 us and one LSB is worth hundreds of mV at ff_1p32V_m40C, N = 8. The loop bench runs only at 5 mA, and iq assumes a lock, so no row sees this.
      - blocking
      - The loop model and the loop bench also run at no load for every corner and N, with the same lock, floor, headroom and ripple limits. I, P and, if needed, a small bleed current are chosen from them.
-     - Pending entries for the loop model and the loop bench.
+     - runs/model/report.md and tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses) at every corner and N at no load. The no-load rows of the loop bench are pending.
    * - DR12
      - LOCK may rise with the code 2 LSB plus twice the kick away from lock. At 1/32 LSB per decision the loop needs at least 64 cycles to settle, yet the run stops after 32 locked cycles, and a detector window between 32 and 64 cycles can drop LOCK after the run has ended.
      - major
      - Each run continues for at least 256 reference cycles after LOCK and longer than the detector's window. LOCK must stay high throughout, and ripple, floor and headroom are taken over all of it.
-     - Pending entry for the loop bench, which carries this rule.
+     - tests/test_loop.py (test_a_lock_lost_inside_the_window_is_not_a_lock). The loop bench is pending.
    * - DR13
      - The decision reverses where the phase crosses zero, where the frequency error is largest, so a constant opposite step returns with an equal and opposite code error. Halving the burst at each reversal then swings the code by the same amount each time (40 LSB at ss_1p08V_125C, N = 16), and the kick removes under 1 LSB per reversal.
      - blocking
      - At each reversal after the first, the accumulator is loaded with the mean of the codes at the last two reversals before the burst halves. The controller issue decides the final form with the Icarus plant model.
-     - rtl/dldo_ctrl.v loads the mean of the last two reversal codes at each reversal after the first. The Icarus and Verilator runs plant and retarget (tb/dldo_ctrl_tb.sv) lock within 2P + 2 LSB of the target with it. The loop bench that would show it at every corner is pending.
+     - rtl/dldo_ctrl.v loads the mean of the last two reversal codes at each reversal after the first, at full precision. The Icarus and Verilator runs plant and retarget (tb/dldo_ctrl_tb.sv) lock within 2 LSB plus twice the kick of the target with it, and tests/test_loop.py (test_boost_converges_from_forty_lsb_above_lock) locks from 40 LSB above the lock code at ss_1p08V_125C, N = 16 with no load. The loop bench is pending.
    * - DR14
      - read_margin_mc draws 40 samples at N = 8 and 16 at each of three corners, 240 in all, while the budget holds 80. At 0.25 core-minutes each that is 60 core-minutes, and CI rises to about 237 core-minutes against 200.
      - major
@@ -99,3 +99,18 @@ A pending entry is a row of signoff/pending, which CI prints.
      - minor
      - The locked limits now give the row that reason, and signoff measures it.
      - signoff's spec check prints hold_snm at all three corners (292.40 mV at ss_1p08V_125C).
+   * - DR18
+     - A bench on dldo_core simulates the whole flat netlist, so tables of 4 to 6 points of 120 ns cost 2 to 6 core-minutes a run, and loop, step, iq and updn_swap reach about 205 to 260 core-minutes. An RC-extracted replica, about 11 times slower, would pass the 30-minute run limit. A d_cosim library built once would leave updn_swap's copy running the unpatched RTL.
+     - blocking
+     - dldo_core is extracted with parasitics "c", its tables come from one staircase transient of a few VREG steps near the lock point, the d_cosim library is built in each run from the tree's RTL, and one loop run is timed with `signoff sim` before the budget line is fixed.
+     - Pending entries for dldo_core and the loop bench. CI prints each check's time beside its budget line.
+   * - DR19
+     - At no load only the replica (about 25 uA, 150 uS) loads VREG at ff_1p32V_m40C, N = 8, so 1/32 LSB is about 15 mV and the output pole lies near 17 reference cycles. A rough model gave 89 to 400 mV for every I, P and C_OUT it tried. Printing the no-load run under the binding names would also make the 5 mA ripple row a no-load row.
+     - blocking
+     - An 8 kohm rppd bleeder from VREG to VSS in dldo_switch_array, 10 fraction bits, an integral step and a kick that scale with the code ((acc >> 11) OR 1 and (acc >> 9) OR 32 in 1/1024 LSB), burst pulses that scale with the code under 64 LSB, a mean at full precision and a drop window of 255. The no-load figures are rows of the project's own configuration with the binding rows' limits.
+     - runs/model/report.md (three attempts in its last section) and tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses). The no-load rows of the loop bench are pending.
+   * - DR20
+     - LOCK may rise 0.25 to 2 LSB off. Removing that at 1/32 LSB a cycle took 40 to 101 equal decisions and gave 37 to 76 mV over the 256 cycles after LOCK, against 15 to 21 mV in the limit cycle. A short drop window loses LOCK, and a long one fails the ripple on the settling.
+     - major
+     - The ripple is taken over the last 128 of the 384 cycles after LOCK, and floor, headroom and LOCK over all of them. The drop window (255) is longer than the longest run of equal decisions after LOCK in the loop model, which prints the settling's peak to peak under its own name.
+     - tests/test_loop.py (test_a_two_lsb_error_at_lock_settles_inside_the_window at ff_1p32V_m40C, N = 8, and the longest-run limit in test_each_limit_just_inside_and_outside).

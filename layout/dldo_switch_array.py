@@ -50,6 +50,13 @@ PSD_OVER_PTAP = 60
 # Driver row
 DRIVER_PITCH = 1300
 
+# Bleeder
+BLEEDER_PITCH = 3000       # 2 um between rppd bodies, the PCell's own segment spacing
+BLEEDER_CLEAR = 1500       # from the VIN bridge and the drivers' taps
+BLEEDER_GAP = 1000         # from the substrate ring's pSD
+BLEEDER_LINE = 400
+POLYRES = (128, 0)
+
 CHANNEL_LENGTH = "0.13u"
 
 
@@ -187,7 +194,7 @@ def cached_pcell(layout, kind, w, ng):
 def read_params(path):
     with open(path, "rb") as handle:
         params = tomllib.load(handle)
-    need = ("unit_um", "channel_um", "segment_fingers", "driver_p_um", "driver_n_um", "singles_um", "segments")
+    need = ("unit_um", "channel_um", "segment_fingers", "driver_p_um", "driver_n_um", "singles_um", "segments", "bleeder")
     missing = [key for key in need if key not in params]
     if missing:
         raise KeyError(f"{path} lacks {missing}")
@@ -725,6 +732,66 @@ class SwitchArray:
         canvas.via_array("Via1", mx0, vin[1], mx1, vin[3])
         canvas.via_array("Via1", mx0, ny0, mx1, ny1)
 
+    def bleeder(self, params):
+        canvas = self.canvas
+        layout = canvas.layout
+        count, width, length = int(params["segments"]), um(params["width_um"]), um(params["length_um"])
+        if count < 2 or count % 2:
+            raise ValueError(f"bleeder: {count} segments; an even count puts both ends next to the substrate ring")
+        cell = layout.create_cell("rppd", "SG13_dev", {"w": um_string(width), "l": um_string(length), "b": "0"})
+        if cell is None:
+            raise RuntimeError("no PCell rppd in SG13_dev: is KLAYOUT_PATH set to the kit's klayout folder?")
+
+        # Read the body and the two heads
+        body = pya.Region(cell.begin_shapes_rec(layout.layer(*POLYRES))).bbox()
+        heads = sorted((polygon.bbox() for polygon in pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged().each()),
+                       key=lambda box: box.bottom)
+        if body.width() != width or body.height() != length or len(heads) != 2:
+            raise ValueError(f"bleeder: unexpected rppd geometry, body {body}, {len(heads)} heads")
+
+        # Place the segments right of the VIN bridge, under the substrate ring
+        # Segment 0 is the rightmost, its top head on VREG, and the chain snakes left to VSS.
+        px0, py0, px1, py1 = self.ring["ptap_outer"]
+        x_left = self.driver_row["vin_rail"][2] + BLEEDER_CLEAR - cell.bbox().left + body.left
+        y_shift = py0 - PSD_OVER_PTAP - BLEEDER_GAP - cell.bbox().top
+        tops, bottoms = [], []
+        for index in range(count):
+            x = x_left + (count - 1 - index) * BLEEDER_PITCH - body.left
+            trans = pya.Trans(x, y_shift)
+            canvas.cell.insert(pya.CellInstArray(cell.cell_index(), trans))
+            bottoms.append(trans * heads[0])
+            tops.append(trans * heads[1])
+        if max(box.right for box in tops) + 1000 > px1:
+            raise ValueError("bleeder: the segments reach past the substrate ring")
+
+        # Join the heads in turn, bottom then top
+        for index in range(count - 1):
+            row = bottoms if index % 2 == 0 else tops
+            left, right = row[index + 1], row[index]
+            canvas.box("Metal1", left.left, left.bottom, right.right, left.top)
+
+        # Lift both ends to Metal2
+        ends = {}
+        for net, head in (("VREG", tops[0]), ("VSS", tops[-1])):
+            cx = head.center().x
+            canvas.box("Metal1", head.left, head.bottom, head.right, head.top + 350)
+            canvas.via("Via1", cx, head.top + 150, pad_high=(BLEEDER_LINE // 2, 250))
+            ends[net] = (cx, head.top + 150)
+
+        # Run VSS up onto the substrate ring
+        cx, cy = ends["VSS"]
+        canvas.box("Metal2", cx - BLEEDER_LINE // 2, cy, cx + BLEEDER_LINE // 2, py0 + PTAP_WIDTH)
+        canvas.via_array("Via1", cx - 300, py0, cx + 300, py0 + PTAP_WIDTH)
+        canvas.box("Metal2", cx - 300, py0, cx + 300, py0 + PTAP_WIDTH)
+
+        # Run VREG in Metal3 across both rings to the nearest VREG strap
+        cx, cy = ends["VREG"]
+        canvas.via("Via2", cx, cy, pad_high=(BLEEDER_LINE // 2, BLEEDER_LINE // 2))
+        a, b = min(((a, b) for net, a, b in self.straps if net == "VREG"), key=lambda strap: abs((strap[0] + strap[1]) // 2 - cx))
+        middle = (a + b) // 2
+        canvas.box("Metal3", min(cx, middle) - BLEEDER_LINE // 2, cy - BLEEDER_LINE // 2, max(cx, middle) + BLEEDER_LINE // 2, cy + BLEEDER_LINE // 2)
+        canvas.box("Metal3", middle - BLEEDER_LINE // 2, cy - BLEEDER_LINE // 2, middle + BLEEDER_LINE // 2, self.row_y[0] + 500)
+
 
 def generate(params_path, out_path):
     global CHANNEL_LENGTH
@@ -770,6 +837,7 @@ def generate(params_path, out_path):
         top_track = max(y for (r, b), y in array.track_y_of.items() if b == bit)
         array.gate_feed(bit, risers[bit], stub_y[bit], trunk_x[bit], top_track)
     array.supply_links()
+    array.bleeder(params["bleeder"])
 
     # Label the supply ports
     canvas = array.canvas

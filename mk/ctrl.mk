@@ -1,6 +1,8 @@
 # Controller tests and bench
 
 CTRL_RTL := rtl/dldo_sync.v rtl/dldo_ctrl.v
+# written by apadrop model from the spec file's [loop] section
+CTRL_LOOP := rtl/dldo_ctrl_loop.vh
 CTRL_TB := tb/dldo_ctrl_tb.sv
 # One entry per run, named as signoff names it: plusargs without their +, joined by commas
 CTRL_RUNS := test=plant test=retarget test=swing test=handover test=restart test=window test=clocks \
@@ -8,9 +10,9 @@ CTRL_RUNS := test=plant test=retarget test=swing test=handover test=restart test
 
 .PHONY: icarus ctrl-bench
 
-build/icarus/dldo_ctrl_tb.vvp: $(CTRL_TB) $(CTRL_RTL)
+build/icarus/dldo_ctrl_tb.vvp: $(CTRL_TB) $(CTRL_RTL) $(CTRL_LOOP)
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(CTRL_TB) $(CTRL_RTL)
+	iverilog -g2012 -I rtl -o $@ $(CTRL_TB) $(CTRL_RTL)
 
 # Run every test, then fail if any failed
 icarus: build/icarus/dldo_ctrl_tb.vvp
@@ -22,8 +24,8 @@ icarus: build/icarus/dldo_ctrl_tb.vvp
 	done; \
 	exit $$failed
 
-build/verilator/dldo_ctrl_tb: $(CTRL_TB) $(CTRL_RTL)
-	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module dldo_ctrl_tb \
+build/verilator/dldo_ctrl_tb: $(CTRL_TB) $(CTRL_RTL) $(CTRL_LOOP)
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Irtl --top-module dldo_ctrl_tb \
 	  -o dldo_ctrl_tb -Mdir build/verilator $(CTRL_TB) $(CTRL_RTL)
 
 ctrl-bench: build/verilator/dldo_ctrl_tb
@@ -38,5 +40,5 @@ CTRL_TRACE_TB := tb/dldo_ctrl_trace_tb.sv
 .PHONY: ctrl-model
 
 # Compare the loop model's controller with the RTL, cycle by cycle
-ctrl-model: $(CTRL_TRACE_TB) $(CTRL_RTL)
+ctrl-model: $(CTRL_TRACE_TB) $(CTRL_RTL) $(CTRL_LOOP)
 	$(PYTHON) -m pytest tests/test_controller_model.py

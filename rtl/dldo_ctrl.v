@@ -1,10 +1,17 @@
 // DLDO loop controller
 
+`include "dldo_ctrl_loop.vh"
+
 module dldo_ctrl #(
-    parameter I = 4,
-    parameter P = 16,
-    parameter WINDOW = 31,
-    parameter LOCK_CHANGES = 8
+    parameter F = `DLDO_FRACTION_BITS,
+    parameter I = `DLDO_INTEGRAL,
+    parameter I_SHIFT = `DLDO_INTEGRAL_SHIFT,
+    parameter P = `DLDO_KICK,
+    parameter P_SHIFT = `DLDO_KICK_SHIFT,
+    parameter B = `DLDO_PULSE,
+    parameter B_SHIFT = `DLDO_PULSE_SHIFT,
+    parameter WINDOW = `DLDO_WINDOW,
+    parameter LOCK_CHANGES = `DLDO_LOCK_CHANGES
 ) (
     input  wire       fref,
     input  wire       freg,
@@ -16,7 +23,9 @@ module dldo_ctrl #(
     output wire       lock,
     output reg        boost_en
 );
-    localparam FULL = 15'h7fff;
+    localparam W = 10 + F;
+    localparam [W-1:0] FULL = {W{1'b1}};
+    localparam [W-1:0] LSB = 1 << F;
 
     // Reset release per domain
     wire ref_released;
@@ -60,8 +69,8 @@ module dldo_ctrl #(
     // dn is sampled on the fref edge before the clear acts: a pending divider edge means DN.
     reg       decision;
     reg [2:0] burst_exp;
-    reg [4:0] run;
-    reg [4:0] window;
+    reg [7:0] run;
+    reg [7:0] window;
     reg [3:0] changes;
     reg       lock_q;
     wire      next_up = ~dn;
@@ -72,22 +81,22 @@ module dldo_ctrl #(
         if (ref_reset) begin
             decision  <= 1'b1;
             burst_exp <= 3'd4;
-            run       <= 5'd0;
-            window    <= 5'd0;
+            run       <= 8'd0;
+            window    <= 8'd0;
             changes   <= 4'd0;
             lock_q    <= 1'b0;
         end else begin
             decision <= next_up;
-            run <= reversal ? 5'd0 : (long_run ? run : run + 5'd1);
+            run <= reversal ? 8'd0 : (long_run ? run : run + 8'd1);
 
             if (long_run) burst_exp <= 3'd4;
             else if (reversal && burst_exp != 3'd0) burst_exp <= burst_exp - 3'd1;
 
             if (long_run || !counting || window == WINDOW) begin
-                window  <= 5'd0;
+                window  <= 8'd0;
                 changes <= 4'd0;
             end else begin
-                window <= window + 5'd1;
+                window <= window + 8'd1;
                 if (reversal) changes <= changes + 4'd1;
             end
 
@@ -156,57 +165,56 @@ module dldo_ctrl #(
     wire filter_clock = (~fref & ref_on) | (fboost & gate & boost_on);
 
     // Loop filter
-    reg  [14:0] acc;
-    reg  [14:0] code;
-    reg         last_down;
-    reg  [9:0]  reversal_code;
-    reg         reversal_seen;
-    wire [5:0]  step = ref_on ? I : 6'd32;
-    wire [15:0] raised = {1'b0, acc} + {10'd0, step};
-    wire [14:0] climbed = raised[15] ? FULL : raised[14:0];
-    wire [14:0] fallen = (acc < {9'd0, step}) ? 15'd0 : acc - {9'd0, step};
-    wire        rising = ref_on ? decision : burst_up;
-    wire        boost_reversal = ~ref_on & (rising == last_down);
-    wire [10:0] mean = {1'b0, acc[14:5]} + {1'b0, reversal_code};
-    reg  [14:0] acc_next;
-    always @(*)
-        if (boost_reversal & reversal_seen) acc_next = {mean[10:1], 5'd0};
-        else if (rising) acc_next = climbed;
-        else acc_next = fallen;
+    // Steps scale with the code, because VREG moves less per LSB the more devices are on. In lock the
+    // kick is taken in velocity form, twice the kick with the integral step at each reversal, so the code
+    // itself is the accumulator. Burst pulses are at most one LSB, and the mean at a reversal keeps the
+    // fraction, since at no load the lock code is under one LSB.
+    reg  [W-1:0] acc;
+    reg          last_down;
+    reg  [W-1:0] reversal_acc;
+    reg          reversal_seen;
+    wire [W-1:0] integral = (acc >> I_SHIFT) | I;
+    wire [W-1:0] kick = (acc >> P_SHIFT) | P;
+    wire [W-1:0] pulse = (acc >= (LSB << B_SHIFT)) ? LSB : ((acc >> B_SHIFT) | B);
+    wire         rising = ref_on ? decision : burst_up;
+    wire         reversal_step = rising == last_down;
+    wire [W-1:0] step = ref_on ? (reversal_step ? integral + (kick << 1) : integral) : pulse;
 
-    wire [15:0] kicked_up = {1'b0, acc_next} + P;
-    wire [14:0] kicked = decision ? (kicked_up[15] ? FULL : kicked_up[14:0])
-                                  : ((acc_next < P) ? 15'd0 : acc_next - P);
+    // Step with one adder, saturating at both ends
+    wire [W:0]   moved = rising ? {1'b0, acc} + {1'b0, step} : {1'b0, acc} - {1'b0, step};
+    wire [W-1:0] stepped = moved[W] ? (rising ? FULL : {W{1'b0}}) : moved[W-1:0];
+    wire [W:0]   mean = {1'b0, acc} + {1'b0, reversal_acc};
+    wire         reload = ~ref_on & reversal_step & reversal_seen;
+    wire [W-1:0] acc_next = reload ? mean[W:1] : stepped;
+
     // The filter clock is stopped in reset, and a reset already high at time zero gives these
     // flops no edge in simulation. Their reset values are all zero, so power-up matches a restart.
     always @(posedge filter_clock or posedge ref_reset)
         if (ref_reset) begin
-            acc           <= 15'd0;
-            code          <= 15'd0;
+            acc           <= {W{1'b0}};
             last_down     <= 1'b0;
-            reversal_code <= 10'd0;
+            reversal_acc  <= {W{1'b0}};
             reversal_seen <= 1'b0;
         end else begin
             acc       <= acc_next;
-            code      <= ref_on ? kicked : acc_next;
             last_down <= ~rising;
             if (ref_on) reversal_seen <= 1'b0;
-            else if (boost_reversal) begin
-                reversal_code <= acc[14:5];
+            else if (reversal_step) begin
+                reversal_acc  <= acc;
                 reversal_seen <= 1'b1;
             end
         end
-    assign sw = code[14:5];
+    assign sw = acc[W-1:F];
 
     // Sigma-delta dither at F_REG / 2
-    reg [4:0] residue;
-    wire [5:0] residue_sum = {1'b0, residue} + {1'b0, code[4:0]};
+    reg  [F-1:0] residue;
+    wire [F:0]   residue_sum = {1'b0, residue} + {1'b0, acc[F-1:0]};
     always @(posedge freg or posedge reg_reset)
         if (reg_reset) begin
-            residue <= 5'd0;
+            residue <= {F{1'b0}};
             swd     <= 1'b0;
         end else begin
-            residue <= residue_sum[4:0];
-            swd     <= residue_sum[5];
+            residue <= residue_sum[F-1:0];
+            swd     <= residue_sum[F];
         end
 endmodule

@@ -1,9 +1,13 @@
 // DLDO controller testbench
 `timescale 1ns/1ps
 
+`include "dldo_ctrl_loop.vh"
+
 module dldo_ctrl_tb;
-    localparam int P = 16;
-    localparam int WATCHDOG_CYCLES = 1500;
+    localparam int LSB = 1 << `DLDO_FRACTION_BITS;
+    localparam int FULL = 1024 * LSB - 1;
+    localparam int WINDOW = `DLDO_WINDOW;
+    localparam int WATCHDOG_CYCLES = 8000;
 
     real period_ns = 100.0;
     reg [8*16-1:0] test_name;
@@ -56,7 +60,8 @@ module dldo_ctrl_tb;
     // Burst monitor
     // Filter steps show at the ports as code changes, and steps one ring period apart belong to one
     // burst. After its first step, which may be a mean reload, a burst moves one LSB a step in one
-    // direction, at most 16 steps. It may run past the next fref edge only until the ring domain
+    // direction, at most 16 steps. Below 64 LSB a pulse moves the code by a fraction, so the ports
+    // show fewer steps, and a gap between them can split one burst in two. It may run past the next fref edge only until the ring domain
     // sees that edge, which is at most two ring periods. Where a run records the decisions, every
     // burst must step the way of the decision that started it.
     integer  decided [0:8191];
@@ -232,12 +237,12 @@ module dldo_ctrl_tb;
         begin
             dither_bits = '0;
             for (k = 0; k < OBS_EDGES; k = k + 1)
-                dither_bits[k] = ((r + (k + 1) * f) / 32) != ((r + k * f) / 32);
+                dither_bits[k] = ((r + (k + 1) * f) / LSB) != ((r + k * f) / LSB);
         end
     endfunction
 
     function automatic integer dither_residue(input integer f, input integer r);
-        dither_residue = (r + OBS_EDGES * f) % 32;
+        dither_residue = (r + OBS_EDGES * f) % LSB;
     endfunction
 
     // The residue that the scripted steps expect; a restart clears it
@@ -262,7 +267,115 @@ module dldo_ctrl_tb;
         end
     endtask
 
-    // Plant lock within 2P + 2 LSB
+    // Kick and integral step of the lock-mode filter, in units
+    function automatic integer kick_of(input integer acc);
+        kick_of = (acc >> `DLDO_KICK_SHIFT) | `DLDO_KICK;
+    endfunction
+
+    function automatic integer integral_of(input integer acc);
+        integral_of = (acc >> `DLDO_INTEGRAL_SHIFT) | `DLDO_INTEGRAL;
+    endfunction
+
+    // Burst pulse, sized by the accumulator before it
+    function automatic integer pulse_of(input integer acc);
+        pulse_of = acc >= (LSB << `DLDO_PULSE_SHIFT) ? LSB : ((acc >> `DLDO_PULSE_SHIFT) | `DLDO_PULSE);
+    endfunction
+
+    function automatic integer pulsed(input integer acc, input reg up);
+        integer size;
+        begin
+            size = pulse_of(acc);
+            if (up) pulsed = acc + size > FULL ? FULL : acc + size;
+            else pulsed = acc < size ? 0 : acc - size;
+        end
+    endfunction
+
+    // Boost-side model of the arbiter and loop filter, one decision at a time from enable
+    // Decisions 0 and 1 fall in the reference domain's reset, decision 2 reaches the arbiter
+    // before boost_en is up, and each decision from 3 starts a burst. It covers the boost side
+    // only, so a run that uses it must keep LOCK low.
+    integer model_acc;
+    integer model_reversal_acc;
+    reg     model_reversal_seen;
+    reg     model_rising;
+    reg     model_decision;
+    integer model_exp;
+    integer model_run;
+    integer model_decisions;
+
+    task automatic model_reset;
+        begin
+            model_acc = 0;
+            model_reversal_acc = 0;
+            model_reversal_seen = 1'b0;
+            model_rising = 1'b1;
+            model_decision = 1'b1;
+            model_exp = 4;
+            model_run = 0;
+            model_decisions = 0;
+        end
+    endtask
+
+    task automatic model_decide(input reg up);
+        reg     reversal;
+        reg     long_run;
+        integer size;
+        integer next;
+        integer k;
+        begin
+            if (model_decisions >= 2) begin
+                reversal = up != model_decision;
+                long_run = !reversal && model_run == WINDOW;
+                size = 1 << model_exp;
+                model_run = reversal ? 0 : (long_run ? model_run : model_run + 1);
+                if (long_run) model_exp = 4;
+                else if (reversal && model_exp != 0) model_exp = model_exp - 1;
+                model_decision = up;
+                if (model_decisions >= 3)
+                    for (k = 0; k < size; k = k + 1) begin
+                        // The first pulse against the last step is a reversal, which loads the
+                        // mean of the two reversal values once one is recorded
+                        if (up != model_rising) begin
+                            next = model_reversal_seen ? (model_acc + model_reversal_acc) >> 1
+                                                       : pulsed(model_acc, up);
+                            model_reversal_acc = model_acc;
+                            model_reversal_seen = 1'b1;
+                            model_acc = next;
+                        end else begin
+                            model_acc = pulsed(model_acc, up);
+                        end
+                        model_rising = up;
+                    end
+            end
+            model_decisions = model_decisions + 1;
+        end
+    endtask
+
+    // Play drive codes and compare the code with the model after every edge
+    task automatic model_play(input string script);
+        integer i;
+        reg     up;
+        begin
+            for (i = 0; i < script.len(); i = i + 1) begin
+                drive = script[i] - "0";
+                @(posedge fref);
+                #1;
+                if (sw !== model_acc >> 10 || lock !== 1'b0) begin
+                    $display("step %0d: code %0d lock %b, model %0d + %0d/1024",
+                             model_decisions, sw, lock, model_acc >> 10, model_acc % LSB);
+                    fail("code differs from the boost model");
+                end
+                up = script[i] == "0" || script[i] == "1" || script[i] == "5";
+                model_decide(up);
+            end
+        end
+    endtask
+
+    // Plant lock within 2 LSB plus twice the kick of the target code
+    function automatic real lock_band(input real target);
+        lock_band = 2.0 + 2.0 * kick_of($rtoi(target) * LSB) / LSB;
+    endfunction
+
     task automatic lock_to_plant(input integer ratio, input integer limit);
         real target;
         real error;
@@ -274,10 +387,10 @@ module dldo_ctrl_tb;
             target = target_code(ratio);
             error = sw - target;
             if (error < 0.0) error = -error;
-            $display("lock at cycle %0d (%0d after start), code %0d, target %0.1f, vreg %0.3f V",
-                     cycles, cycles - start_cycle, sw, target, vreg);
+            $display("lock at cycle %0d (%0d after start), code %0d, target %0.1f, band %0.3f, vreg %0.3f V",
+                     cycles, cycles - start_cycle, sw, target, lock_band(target), vreg);
             $display("FIGURE cycles %0d", cycles - start_cycle);
-            if (error > 2.0 * P / 32.0 + 2.0) fail("code too far from the target at lock");
+            if (error > lock_band(target)) fail("code too far from the target at lock");
         end
     endtask
 
@@ -298,7 +411,33 @@ module dldo_ctrl_tb;
         end
     endtask
 
-    // Boost climb of a set burst
+    // Plant hold: the code stays within the lock band of the target, and the ring stops by the
+    // fourth fref edge after LOCK rises
+    task automatic hold_plant(input integer ratio, input integer count);
+        real target;
+        real error;
+        real worst;
+        integer i;
+        begin
+            target = target_code(ratio);
+            worst = 0.0;
+            fork
+                hold_lock(count);
+                for (i = 0; i < count; i = i + 1) begin
+                    @(negedge fref);
+                    #1;
+                    error = sw - target;
+                    if (error < 0.0) error = -error;
+                    if (error > worst) worst = error;
+                    if (error > lock_band(target)) fail("code left the lock band while locked");
+                    if (boost_en && i >= 3) fail("ring enabled in the locked window");
+                end
+            join
+            $display("worst code error in the locked window %0.2f LSB, band %0.3f", worst, lock_band(target));
+        end
+    endtask
+
+    // Boost climb of a set burst, in whole LSB pulses only
     task automatic expect_climb(input integer burst, input integer count);
         integer last;
         integer now;
@@ -314,6 +453,7 @@ module dldo_ctrl_tb;
             repeat (count) begin
                 @(posedge fref);
                 now = sw;
+                if (last < 64 || now < 64) fail("climb check below 64 LSB, where pulses are fractions");
                 if (now != last + burst) begin
                     $display("code %0d after %0d", now, last);
                     fail("burst size wrong");
@@ -328,38 +468,41 @@ module dldo_ctrl_tb;
             plant_on = 1'b1;
             start();
             lock_to_plant(n, 600);
-            hold_lock(256);
+            hold_plant(n, 256);
         end
     endtask
 
+    // Retarget: each change of n or load must drop LOCK through a long run and lock again
     task automatic run_retarget;
         begin
             plant_on = 1'b1;
             start();
             lock_to_plant(n, 600);
-            hold_lock(40);
+            hold_plant(n, 40);
             n = 6'd16;
             $display("n changed to 16 at cycle %0d", cycles);
             while (lock) @(posedge fref);
             $display("lock dropped at cycle %0d", cycles);
             lock_to_plant(n, 800);
-            hold_lock(64);
+            hold_plant(n, 64);
             n = 6'd10;
             $display("n changed to 10 at cycle %0d", cycles);
             while (lock) @(posedge fref);
             lock_to_plant(n, 800);
-            hold_lock(64);
+            hold_plant(n, 64);
             // 10 mA at n = 16 puts the lock code near 793, in the top half of the range
             n = 6'd16;
             load_a = 10.0e-3;
             $display("n changed to 16 and the load to 10 mA at cycle %0d", cycles);
             while (lock) @(posedge fref);
             lock_to_plant(n, 800);
-            hold_lock(64);
+            hold_plant(n, 64);
         end
     endtask
 
-    // Swing pattern: runs of 20 equal decisions, reversing at full burst
+    // Swing pattern: runs of 40 equal decisions, reversing at full burst
+    // Eight changes 40 cycles apart span 281 cycles, more than the 256-cycle window, so the
+    // detector must not lock however the window falls on them.
     task automatic run_swing;
         integer turn;
         begin
@@ -368,7 +511,7 @@ module dldo_ctrl_tb;
             start();
             for (turn = 0; turn < 25; turn = turn + 1) begin
                 if (turn > 0) drive = turn[0] ? 3'd2 : 3'd1;
-                repeat (20) begin
+                repeat (40) begin
                     @(posedge fref);
                     if (lock) fail("lock rose on the boost swing");
                 end
@@ -377,19 +520,33 @@ module dldo_ctrl_tb;
         end
     endtask
 
+    // A drive code repeated
+    function automatic string repeated(input string code, input integer count);
+        integer i;
+        begin
+            repeated = "";
+            for (i = 0; i < count; i = i + 1) repeated = {repeated, code};
+        end
+    endfunction
+
     // Lock and unlock by decisions, over ring phases
+    // Phase 0 climbs from enable against the boost model to code 313, where every pulse is a whole
+    // LSB. Each later phase drops LOCK with a long run, which must give full bursts of 16 again.
     task automatic run_handover;
         integer phase;
         integer count;
         begin
             n = 6'd8;
+            drive = 3'd1;
             start();
+            model_reset();
+            model_play(repeated("1", 48));
+            $display("climbed with the boost model to code %0d", sw);
             for (phase = 0; phase < 17; phase = phase + 1) begin
                 drive = phase[0] ? 3'd2 : 3'd1;
-                if (phase == 0) expect_climb(16, 24);
-                else begin
+                if (phase > 0) begin
                     count = 0;
-                    while (lock && count < 40) begin
+                    while (lock && count < WINDOW + 40) begin
                         @(posedge fref);
                         count = count + 1;
                     end
@@ -419,9 +576,10 @@ module dldo_ctrl_tb;
         integer lows;
         begin
             n = 6'd8;
-            start();
             drive = 3'd0;
-            expect_climb(16, 8);
+            start();
+            model_reset();
+            model_play(repeated("0", 40));
             count = 0;
             while (sw != 10'd1023 && count < 100) begin
                 @(posedge fref);
@@ -431,9 +589,9 @@ module dldo_ctrl_tb;
             wait_cycles(40);
             if (sw != 10'd1023 || lock) fail("full scale not held");
             $display("full scale held at cycle %0d", cycles);
-            // The accumulator saturated at 1023 + 31/32, and the long UP run keeps the burst at
-            // 16. The first DN is the first reversal since enable, so it loads no mean: a whole
-            // burst of 16 leaves 1007 + 31/32.
+
+            // The accumulator saturated at 1023 + 1023/1024. The first DN is the first reversal
+            // since enable, so it loads no mean: a whole burst of 16 leaves 1007 + 1023/1024.
             drive = 3'd3;
             count = 0;
             while (sw == 10'd1023 && count < 8) begin
@@ -444,33 +602,57 @@ module dldo_ctrl_tb;
                 $display("code %0d after 1023", sw);
                 fail("first fall from full scale not one burst of 16");
             end
-            // The fall keeps the fraction at 31/32, so the residue runs down by one on each freg
-            // edge and swd is high except where it passes 0: exactly two lows in 64 edges.
+
+            // Pulses above 64 LSB are whole LSBs, so the fraction stays at 1023/1024 and the
+            // residue runs down by one on each freg edge: swd is low exactly once in 1024 edges.
             lows = 0;
-            repeat (64) begin
+            repeat (1024) begin
                 @(posedge freg);
                 #0.5;
                 if (!swd) lows = lows + 1;
             end
-            if (lows != 2) begin
-                $display("swd low on %0d of 64 edges at code %0d", lows, sw);
-                fail("dither at 31/32 not 62 pulses in 64");
+            if (lows != 1) begin
+                $display("swd low on %0d of 1024 edges at code %0d", lows, sw);
+                fail("dither at 1023/1024 not 1023 pulses in 1024");
             end
-            wait_cycles(100 - count);
+            count = 0;
+            while (sw != 10'd0 && count < 250) begin
+                @(posedge fref);
+                count = count + 1;
+            end
             if (sw != 10'd0) fail("no fall to zero with a fast divider");
+            $display("code 0 reached at cycle %0d", cycles);
+
+            // Below one LSB the pulses shrink with the fraction, (acc >> 6) | 2, and bursts of 8
+            // run it out within 30 cycles
+            wait_cycles(30);
+
             // Check on every divider edge, so a single dither pulse is seen
             count = cycles;
-            while (cycles < count + 40) begin
+            while (cycles < count + 120) begin
                 @(negedge freg);
                 if (sw != 10'd0 || swd != 1'b0) fail("zero not held");
             end
             $display("zero held at cycle %0d", cycles);
+
+            // The DN run is now longer than the window, so the burst is back at 16. The UP
+            // reversal loads the mean of 0 and the full-scale reversal, 511 + 1023/1024, and the
+            // other 15 pulses of that burst leave 526; the burst halves to 8 from the next cycle.
             drive = 3'd0;
-            expect_climb(8, 3);
+            count = 0;
+            while (sw == 10'd0 && count < 8) begin
+                @(posedge fref);
+                count = count + 1;
+            end
+            if (sw != 10'd526) begin
+                $display("code %0d after 0", sw);
+                fail("reversal from zero not the mean and 15 pulses");
+            end
+            expect_climb(8, 2);
+
             // Drop enable inside the next burst of 8, half a ring period after a ring edge, so the
             // ring stops with the burst counter and its gate still busy. The restart must clear
-            // them: the code stays at 0 until the first burst, two edges after the reference
-            // domain leaves reset, and that burst lands at exactly 16.
+            // them: the climb from enable must match the boost model from its first burst.
             #10;
             @(posedge fboost);
             #0.5 enable = 1'b0;
@@ -478,16 +660,9 @@ module dldo_ctrl_tb;
             if (sw != 10'd0 || lock) fail("enable low does not clear the code");
             wait_cycles(3);
             #(period_ns / 4.0) enable = 1'b1;
-            count = 0;
-            while (sw == 10'd0 && count < 8) begin
-                @(posedge fref);
-                count = count + 1;
-            end
-            if (sw != 10'd16 || count != 5) begin
-                $display("code %0d, %0d cycles after enable", sw, count);
-                fail("restart in a burst: first code not 16 after 5 cycles");
-            end
-            expect_climb(16, 5);
+            model_reset();
+            model_play(repeated("0", 36));
+            $display("restart in a burst: climb matched the boost model to code %0d", sw);
 
             // Reverse once: the first reversal since the restart loads no mean and keeps the
             // burst of 16 for its cycle
@@ -506,8 +681,8 @@ module dldo_ctrl_tb;
 
     // Decision script, one drive code per reference cycle
     // Mode 1 records the outputs after every edge and mode 2 compares them with the record.
-    reg [9:0] trace_sw [0:63];
-    reg [2:0] trace_flags [0:63];
+    reg [9:0] trace_sw [0:127];
+    reg [2:0] trace_flags [0:127];
 
     task automatic play(input string script, input integer mode);
         integer i;
@@ -536,7 +711,7 @@ module dldo_ctrl_tb;
     task automatic run_restart;
         string script;
         begin
-            script = "111111411112221121211222";
+            script = {"111111", repeated("1", 28), "411112221121211222"};
             n = 6'd4;
             drive = 3'd1;
             start();
@@ -551,14 +726,19 @@ module dldo_ctrl_tb;
         end
     endtask
 
-    // Lock detector window bound
-    // After four reversals the detector counts, and eight changes within 32 cycles give lock.
+    // Lock detector window and long-run bounds
+    // The lead's fourth reversal (decision 8) takes the burst down to one pulse, so the window
+    // counts from decision 9 and ends on decision 264, its 256th cycle. Changes follow 36 cycles
+    // apart from decision 12, so the eighth lands on decision 264 or, one decision later, 265.
+    // Locked, a run of 255 repeats after the last change keeps LOCK and the 256th drops it.
     task automatic run_window;
         string lead;
         string changes;
+        integer i;
         begin
             lead = "111112121111";
-            changes = "2222111122221111222211112222";
+            changes = "";
+            for (i = 0; i < 7; i = i + 1) changes = {changes, repeated(i % 2 == 0 ? "2" : "1", 36)};
             n = 6'd8;
             drive = 3'd1;
             start();
@@ -573,58 +753,68 @@ module dldo_ctrl_tb;
             play("1", 0);
             if (!lock) fail("no lock with the eighth change on the last window cycle");
             $display("eighth change on the last window cycle: lock at cycle %0d", cycles);
+            for (i = 0; i < WINDOW; i = i + 1) begin
+                play("1", 0);
+                if (!lock) fail("lock dropped within 255 repeats");
+            end
+            play("1", 0);
+            if (lock) fail("lock held over 256 repeats");
+            $display("lock held over 255 repeats and dropped on the 256th, cycle %0d", cycles);
         end
     endtask
 
     // Accumulator floor at burst size 1
-    // One pulse of 32 per cycle must step the code down by exactly one LSB all the way to zero.
+    // The lead leaves one pulse a cycle at code 61, where each pulse is (acc >> 6) | 2 and
+    // shrinks with the code. After 255 repeats the long run brings back bursts of 16, which take
+    // the code to the floor. The boost model checks every code, and zero must then hold with no
+    // dither pulse.
     task automatic run_floor;
-        integer last;
         integer count;
         begin
             n = 6'd8;
             drive = 3'd1;
             start();
-            play("11111212122", 0);
+            model_reset();
+            model_play({"111", repeated("1", 29), "2121"});
             $display("burst size 1 reached at code %0d", sw);
-            last = sw;
-            count = 0;
-            while (count < 26) begin
-                @(posedge fref);
-                #1;
-                if (sw != (last > 0 ? last - 1 : 0)) begin
-                    $display("code %0d after %0d", sw, last);
-                    fail("fall to the floor not in single steps");
-                end
-                last = sw;
-                count = count + 1;
+            model_play(repeated("2", 300));
+            if (model_acc != 0 || sw != 10'd0 || lock) fail("floor not reached");
+            count = cycles;
+            while (cycles < count + 20) begin
+                @(negedge freg);
+                if (sw != 10'd0 || swd != 1'b0) fail("floor not held");
             end
-            if (sw != 10'd0 || lock) fail("floor not reached");
             $display("stepped down to zero and held, cycle %0d", cycles);
         end
     endtask
 
     // Lock and unlock at several ring speeds and lock instants
-    // Filter clocks are seen at the ports as code steps, 16 per cycle in a full burst and at
-    // most one LSB per cycle on the reference.
+    // Filter clocks are seen at the ports as code steps, 16 per cycle in a full burst above 64 LSB.
+    // Locked, one filter step per cycle moves the code by at most the integral step plus twice
+    // the kick, so the bound on a locked move grows with the code.
     task automatic run_clocks;
         integer phase;
         integer i;
         integer last;
         integer moved;
+        integer most;
         integer full;
         integer locked;
+        reg [2:0] direction;
         begin
             n = 6'd8;
             drive = 3'd1;
             start();
+            wait_cycles(48);
+            $display("climbed to code %0d", sw);
             for (phase = 0; phase < 8; phase = phase + 1) begin
                 boost_half = 1.0 + phase / 7.0;
+                direction = phase[0] ? 3'd2 : 3'd1;
                 full = 0;
                 locked = 0;
-                for (i = 0; i < 60; i = i + 1) begin
-                    if (i >= 6 + phase % 3 && i < 30) drive = drive == 3'd1 ? 3'd2 : 3'd1;
-                    else drive = 3'd1;
+                for (i = 0; i < WINDOW + 45 + phase % 3; i = i + 1) begin
+                    if (i >= phase % 3 && i < 24 + phase % 3) drive = drive == 3'd1 ? 3'd2 : 3'd1;
+                    else drive = direction;
                     last = sw;
                     @(posedge fref);
                     #1;
@@ -633,14 +823,15 @@ module dldo_ctrl_tb;
                     if (moved == 16) full = full + 1;
                     if (lock && !boost_en) begin
                         locked = locked + 1;
-                        if (moved > 1) begin
+                        most = (integral_of(FULL) + 2 * kick_of((sw > last ? sw : last) * LSB + LSB - 1)) / LSB + 1;
+                        if (moved > most) begin
                             $display("phase %0d cycle %0d: code moved %0d while locked", phase, i, moved);
                             fail("more than one filter step per locked cycle");
                         end
                     end
                 end
-                $display("phase %0d: full bursts %0d, locked cycles %0d", phase, full, locked);
-                if (full == 0 || locked < 30) fail("hand-over pattern wrong");
+                $display("phase %0d: full bursts %0d, locked cycles %0d, code %0d", phase, full, locked, sw);
+                if (full == 0 || locked < WINDOW - 20) fail("hand-over pattern wrong");
             end
         end
     endtask
@@ -662,7 +853,7 @@ module dldo_ctrl_tb;
             if (sw !== want_sw || lock !== want_lock || boost_en !== want_boost
                 || (want_frac >= 0 && (!obs_done || obs_bits !== want_bits))) begin
                 $display("step %0d: code %0d, swd %b, lock %b, boost_en %b", i, sw, obs_bits, lock, boost_en);
-                $display("worked:  code %0d + %0d/32, swd %b, lock %b, boost_en %b",
+                $display("worked:  code %0d + %0d/1024, swd %b, lock %b, boost_en %b",
                          want_sw, want_frac, want_bits, want_lock, want_boost);
                 fail("ports differ from the worked values");
             end
@@ -670,48 +861,65 @@ module dldo_ctrl_tb;
         end
     endtask
 
-    // Decisions to lock, shared by the arith, switch and lowlock runs (steps 0 to 24)
+    // Decisions to lock, shared by the arith, switch and lowlock runs (steps 0 to 49)
     // 1 is UP without freg edges, 5 and 6 are UP and DN with observation edges. Worked codes,
-    // each the code after the previous step's decision:
+    // each the code after the previous step's decision, as LSB + units of 1/1024:
     //  - Enable rises before step 0. The reference domain leaves reset with edge 1 and raises
-    //    boost_en at edge 2, so the first burst of 16 follows decision 3: 16, 32, 48, 64, 80.
-    //  - Decision 8 is the divider's first activity (drive 7) and must be DN. As reversal 1 it
-    //    loads no mean: it records 80, and this cycle's burst keeps the old size, 80 - 16 = 64.
-    //    The burst halves from the next cycle: 56, 48, 40.
-    //  - Reversal 2 (decision 12, UP): the first pulse loads the mean of the reversal codes 40 and
-    //    80, 60, and the other 7 pulses of the burst of 8 step on, 67; then 71, 75 in fours.
-    //  - Reversal 3 (DN, burst 4): mean(75, 40) = 57, less 3 is 54. Reversal 4 (UP, burst 2):
-    //    mean(54, 75) = 64, plus 1 is 65. From there each burst is one pulse, so each reversal
-    //    loads the floored mean alone: mean(65, 54) = 59, mean(59, 65) = 62, mean(62, 59) = 60,
-    //    mean(60, 62) = 61, mean(61, 60) = 60, and 60 from then on.
-    //  - The burst is down to one pulse from decision 17, so the changes at decisions 17 to 24
-    //    are the eight that raise LOCK at edge 24. No fraction bit is set in a burst.
+    //    boost_en at edge 2, so the first burst of 16 follows decision 3. Below 64 LSB a pulse is
+    //    (acc >> 6) | 2, so from 0 the first pulses are 2 units, and the climb reads 32, 64, 112,
+    //    150, 182, 225, 288, 393, 495, 652, 834, 1 + 55, ..., 57 + 435 after 28 bursts. The 29th
+    //    crosses 64 LSB at 65 + 12 and steps on in whole LSBs to 73 + 12, and the 30th gives
+    //    89 + 12, so the fraction is 12 from then on.
+    //  - Decision 33 is the divider's first activity (drive 7) and must be DN. As reversal 1 it
+    //    loads no mean: it records 89 + 12 and this cycle's burst keeps the old size, 73 + 12.
+    //    Of its five freg edges the reset synchroniser takes two, so the residue is 3 x 12 = 36.
+    //  - The burst halves to 8: 65 + 12, then from 65 + 12 two whole LSBs to 63 + 12 and six
+    //    fractional pulses of 1010, 994, 978, 963, 946 and 931 to 57 + 334, then 50 + 550.
+    //  - Reversal 2 (decision 37, UP): the first pulse loads the mean of 50 + 550 and 89 + 12
+    //    at full precision, (51750 + 91148) / 2 = 71449 = 69 + 793, and the other 7 pulses of
+    //    the burst of 8 step on, 76 + 793; then 80 + 793 and 84 + 793 in fours.
+    //  - Reversal 3 (DN, burst 4): mean(84 + 793, 50 + 550) = 67 + 671, less 3 is 64 + 671.
+    //    Reversal 4 (UP, burst 2): mean(64 + 671, 84 + 793) = 74 + 732, plus 1 is 75 + 732.
+    //    From there each burst is one pulse, so each reversal loads the mean alone, of the code
+    //    and the code before the last reversal: 70 + 189, 72 + 972, 71 + 580, 72 + 264,
+    //    71 + 934, 72 + 87, 71 + 1022 and 72 + 42.
+    //  - The burst is down to one pulse from decision 42, so the changes at decisions 42 to 49
+    //    are the eight that raise LOCK at edge 49.
     task automatic script_to_lock;
         string script;
-        integer want [0:24];
+        integer want_sw [0:49];
+        integer want_frac [0:49];
         integer i;
         begin
-            script = "1111111176665556565656565";
-            want = '{0, 0, 0, 0, 16, 32, 48, 64, 80, 64, 56, 48, 40, 67, 71, 75, 54, 65, 59, 62,
-                     60, 61, 60, 60, 60};
+            script = {"111", repeated("1", 30), "76665556565656565"};
+            want_sw = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 2, 2,
+                        3, 4, 6, 7, 10, 12, 16, 21, 27, 34, 44, 57, 73, 89, 73, 65, 57, 50, 76, 80,
+                        84, 64, 75, 70, 72, 71, 72, 71, 72, 71};
+            want_frac = '{0, 0, 0, 0, 32, 64, 112, 150, 182, 225, 288, 393, 495, 652, 834, 55, 371, 768, 259, 922,
+                          738, 794, 134, 885, 89, 955, 601, 271, 270, 976, 824, 435, 12, 12, 12, 12, 334, 550, 793, 793,
+                          793, 671, 732, 189, 972, 580, 264, 934, 87, 1022};
             n = 6'd8;
             drive = 3'd1;
             start();
-            for (i = 0; i < 25; i = i + 1)
-                scripted_step(i, script[i] - "0", want[i], (script[i] == "5" || script[i] == "6") ? 0 : -1,
-                              i >= 24, i >= 2);
-            $display("worked codes up to LOCK at step 24 matched, code %0d", sw);
+            for (i = 0; i < 50; i = i + 1) begin
+                scripted_step(i, script[i] - "0", want_sw[i],
+                              (script[i] == "5" || script[i] == "6") ? want_frac[i] : -1, i >= 49, i >= 2);
+                if (i == 33) dither_r = 3 * 12;
+            end
+            $display("worked codes up to LOCK at step 49 matched, code %0d", sw);
         end
     endtask
 
     // Exact loop-filter arithmetic: full bursts, halving, the mean reloads, the kicks, the drop of
     // LOCK on a long run and the return to full bursts
-    // Locked, the switch moves its select at edge 25, the reference side takes over at edge 27
-    // and the ring stops at edge 28, so decisions 25 and 26 step nothing. From decision 27 each
-    // decision moves the accumulator by I = 4/32 and the code is the accumulator plus or minus
-    // the kick P = 16/32: from 60 (1920/32), DN gives acc 1916 and code 1900 = 59 + 12/32, UP
-    // gives acc 1920 and code 1936 = 60 + 16/32, then UP steps acc 1924, 1928, 1932 (codes
-    // 60 + 20, 24, 28), and DN steps back 1928, 1924, 1920, 1916 (codes 59 + 24, 20, 16, 12).
+    // Locked, the switch moves its select at edge 50, the reference side takes over at edge 52
+    // and the ring stops at edge 53, so decisions 50 and 51 step nothing. From decision 52 each
+    // decision moves the code by the integral step (acc >> 11) | 1, and a decision against the
+    // last step adds twice the kick (acc >> 9) | 32, so the code itself carries the kick. From
+    // 72 + 42 (73770 units, integral 37, kick 176): DN reverses, 73770 - 37 - 352 = 71 + 677;
+    // UP reverses, + 36 + 350 = 72 + 38; DN 71 + 673, UP 72 + 34; then UP steps of 37 give
+    // 72 + 71, 108, 145; DN reverses, 145 - 37 - 352 = 71 + 780, and DN steps 35 down
+    // (acc >> 11 is 35 there) to 745, 710, 675; UP reverses, + 35 + 350 = 72 + 36, then 72 + 73.
     // The fraction is read through swd, so the sigma-delta is checked along with the kick.
     task automatic run_arith;
         string script;
@@ -719,40 +927,53 @@ module dldo_ctrl_tb;
         integer want_frac [0:15];
         integer i;
         integer j;
-        integer want_code;
+        integer acc;
+        reg     reversed;
         begin
             script_to_lock();
             script = "6565655556666555";
-            want_sw = '{60, 60, 60, 59, 60, 59, 60, 60, 60, 60, 59, 59, 59, 59, 60, 60};
-            want_frac = '{0, 0, 0, 12, 16, 12, 16, 20, 24, 28, 24, 20, 16, 12, 16, 20};
+            want_sw = '{72, 72, 72, 71, 72, 71, 72, 72, 72, 72, 71, 71, 71, 71, 72, 72};
+            want_frac = '{42, 42, 42, 677, 38, 673, 34, 71, 108, 145, 780, 745, 710, 675, 36, 73};
             for (i = 0; i < 16; i = i + 1)
-                scripted_step(25 + i, script[i] - "0", want_sw[i], want_frac[i], 1'b1, i < 3);
+                scripted_step(50 + i, script[i] - "0", want_sw[i], want_frac[i], 1'b1, i < 3);
             $display("worked kicks and sigma-delta pulses matched, code %0d", sw);
-            // A run of DN from acc 1928 (code 1944): decision 41 reverses, and decisions 41 to 76
-            // are reference steps, acc 1928 - 4 (j - 40) after decision j and code that less 16.
-            // Decision 73 is the 33rd equal decision in a row, longer than the 32-cycle window, so
-            // LOCK drops at edge 73 and not before. The ring starts at edge 74, the select moves
-            // at 75 and the reference side lets go at 77, so decision 77 steps nothing and the
-            // burst of 16 is back from decision 78, without a kick and keeping the fraction:
-            // 1784 - 512 = 1272 (39 + 24/32), 760, 248, then the floor.
-            for (i = 41; i <= 83; i = i + 1) begin
+
+            // A run of DN from 72 + 110 (73838): decision 66 reverses, 73838 - 36 - 2 x 176 =
+            // 71 + 745, and decisions 67 to 325 are reference steps of (acc >> 11) | 1, which
+            // shrink from 35 to 31 on the way down: 71 + 710, 675, 640, ..., 63 + 344 after
+            // decision 321. Decision 322 is the 256th repeat after the reversal, the first run
+            // longer than the window, so LOCK drops at edge 322 and not before, with the code at
+            // 63 + 313. The ring starts at edge 323, the select moves at 324 and the reference
+            // side lets go at 326, so decisions 323 to 325 still step, to 63 + 220, decision 326
+            // steps nothing and the burst of 16 is back from decision 327, without a kick and
+            // keeping the fraction while the pulses are fractions: 49 + 131, 38 + 185, 29 + 687,
+            // 23 + 60, ..., 10 + 825 after decision 333.
+            acc = 73838;
+            reversed = 1'b0;
+            for (i = 66; i <= 334; i = i + 1) begin
                 j = i - 1;
-                if (j == 40) want_code = 1944;
-                else if (j <= 77) want_code = 1928 - 4 * ((j > 76 ? 76 : j) - 40) - 16;
-                else want_code = 1784 - 512 * (j - 77) > 0 ? 1784 - 512 * (j - 77) : 0;
-                scripted_step(i, 6, want_code / 32, want_code % 32, i < 73, i >= 74);
+                if (j >= 66 && j <= 325) begin
+                    acc = acc - integral_of(acc) - (reversed ? 0 : 2 * kick_of(acc));
+                    reversed = 1'b1;
+                end else if (j > 326) begin
+                    repeat (16) acc = pulsed(acc, 1'b0);
+                end
+                if (j == 321 && acc != 64856) fail("worked code after decision 321 not 63 + 344");
+                if (j == 333 && acc != 11065) fail("worked code after decision 333 not 10 + 825");
+                scripted_step(i, 6, acc / LSB, acc % LSB, i < 322, i >= 323);
             end
-            $display("LOCK dropped on the 33rd equal decision; bursts of 16 from code %0d", sw);
+            $display("LOCK dropped on the 256th repeat; bursts of 16 from code %0d", sw);
         end
     endtask
 
     // Clock switch hand-over with the ring stalled
     // The reference side may take the filter clock only after the boost side has seen the select
     // fall on two ring edges. With the ring held still from the middle of the locking cycle,
-    // boost_en must stay high, the code must stay at 60 and the fraction at 0. Once the ring runs
-    // again the boost side lets go, the reference side takes over at the second fref edge after
-    // (edge 34) and the ring stops at the third. From acc 1920, decision 34 (UP) gives acc 1924
-    // and code 1940 = 60 + 20/32, DN 1920 and 1904 = 59 + 16/32, and two UPs 1928 and 1944.
+    // boost_en must stay high and the code must stay at 72 + 42. Once the ring runs again the
+    // boost side lets go, the reference side takes over at the second fref edge after (edge 59)
+    // and the ring stops at the third. From 73770, decision 59 (UP, the way of the last burst)
+    // adds the integral step alone, 72 + 79; DN reverses, - 37 - 352 = 71 + 714; UP reverses,
+    // + 36 + 350 = 72 + 75; DN 71 + 710; UP 72 + 71; and UP 72 + 108.
     task automatic run_switch;
         integer i;
         string script;
@@ -762,59 +983,58 @@ module dldo_ctrl_tb;
             script_to_lock();
             #49 ring_hold = 1'b1;
             for (i = 0; i < 8; i = i + 1)
-                scripted_step(25 + i, i[0] ? 5 : 6, 60, 0, 1'b1, 1'b1);
+                scripted_step(50 + i, i[0] ? 5 : 6, 72, 42, 1'b1, 1'b1);
             $display("ring held for 8 cycles: no hand-over, code held");
             #49 ring_hold = 1'b0;
             script = "65656555";
-            want_sw = '{60, 60, 60, 59, 60, 59, 60, 60};
-            want_frac = '{0, 0, 20, 16, 20, 16, 20, 24};
+            want_sw = '{72, 72, 72, 71, 72, 71, 72, 72};
+            want_frac = '{42, 42, 79, 714, 75, 710, 71, 108};
             for (i = 0; i < 8; i = i + 1)
-                scripted_step(33 + i, script[i] - "0", want_sw[i], want_frac[i], 1'b1, i < 2);
+                scripted_step(58 + i, script[i] - "0", want_sw[i], want_frac[i], 1'b1, i < 2);
             $display("hand-over after the ring ran again matched, code %0d", sw);
         end
     endtask
 
     // Restart in lock, then lock at code 0
-    // The first part is the arith run up to the first kick, 59 + 12/32, and enable drops after 10
-    // of the 24 observation edges, when the residue holds 10 x 12 mod 32 = 24; the restart must
-    // clear it. After the restart:
+    // The first part is the arith run up to the first kick, 71 + 677, and enable drops after 10
+    // of the 24 observation edges, when the residue holds ten more additions of 677; the
+    // restart must clear it. After the restart, in units (every code is under one LSB, where a
+    // pulse is 2 units up to 127):
     //  - Decision 2 has one divider edge (drive 5) in the cycle after the reference domain leaves
     //    reset. UP was held in reset at that edge, so the divider edge comes first: DN, a
     //    reversal against the reset direction, and the burst halves to 8 for decision 3.
-    //  - Decision 3 (UP, the first filter step): 8. It has no freg edges, because step 2 leaves
-    //    the divider at a count of 22 of 31 and an UP window from there would pass zero, which
-    //    after a DN decision gives DN. Decision 4 (DN, burst 4) is the first
-    //    reversal of the filter, so it records 8 and loads no mean: 4. Then 2 and 0 with bursts
-    //    of 2, and UP: mean(0, 8) = 4, plus 1 is 5.
-    //  - One pulse a cycle from decision 8: DN mean(5, 0) = 2, DN 1, DN 0, UP mean(0, 5) = 2,
-    //    DN mean(2, 0) = 1, DN 0, UP mean(0, 2) = 1, DN mean(1, 0) = 0, UP mean(0, 1) = 0, then 0.
+    //  - Decision 3 (UP, the first filter step): 8 pulses of 2 give 16. It has no freg edges,
+    //    because step 2 leaves the divider at a count of 22 of 31 and an UP window from there
+    //    would pass zero, which after a DN decision gives DN. Decision 4 (DN, burst 4) is the
+    //    first reversal of the filter, so it records 16 and loads no mean: 8. Then 4 and 0 with
+    //    bursts of 2, and UP records 0 and loads mean(0, 16) = 8, plus 2 is 10.
+    //  - One pulse a cycle from decision 8, each reversal recording the code before it:
+    //    DN mean(10, 0) = 5, DN 3, DN 1, UP mean(1, 10) = 5, DN mean(5, 1) = 3, DN 1,
+    //    UP mean(1, 5) = 3, DN mean(3, 1) = 2, UP mean(2, 3) = 2, DN mean(2, 2) = 2, then 2.
     //    The changes at decisions 8, 11, 12, 14, 15, 16, 17 and 18 raise LOCK at edge 18.
-    //  - Locked at acc 0, the reference side steps from decision 21. DN leaves acc at 0 and the
-    //    kick floors the code at 0; UP gives acc 4 and code 20/32; UP again acc 8, code 24/32;
-    //    DN acc 4 and code 0, floored again. The first fraction after the restart, 20/32 in
-    //    step 23, must dither from a residue of 0.
+    //  - Locked at 2, the reference side steps from decision 21, with an integral step of 1 and
+    //    a kick of 32. DN reverses, 2 - 1 - 64 floors at 0; UP reverses, 65; DN reverses, 0;
+    //    UP 65; UP 66; DN reverses, 1. The first fraction after the restart, 16 in step 4,
+    //    must dither from a residue of 0.
     task automatic run_lowlock;
         string script;
-        integer want_sw [0:27];
         integer want_frac [0:27];
         integer i;
         begin
             script_to_lock();
             script = "656";
             for (i = 0; i < 3; i = i + 1)
-                scripted_step(25 + i, script[i] - "0", 60, 0, 1'b1, 1'b1);
+                scripted_step(50 + i, script[i] - "0", 72, 42, 1'b1, 1'b1);
             drive = 3'd5;
             #(period_ns * 0.51 - 1.0 + 10 * 2.0 + 0.5);
             enable = 1'b0;
-            $display("enable dropped in lock at code %0d + 12/32, cycle %0d", sw, cycles);
+            $display("enable dropped in lock at code %0d + 677/1024, cycle %0d", sw, cycles);
             start();
             script = "1151666566656656565656565565";
-            want_sw = '{0, 0, 0, 0, 8, 4, 2, 0, 5, 2, 1, 0, 2, 1, 0, 1, 0, 0, 0, 0,
-                        0, 0, 0, 0, 0, 0, 0, 0};
-            want_frac = '{-1, -1, 0, -1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
-                          0, 0, 0, 20, 0, 20, 24, 0};
+            want_frac = '{-1, -1, 0, -1, 16, 8, 4, 0, 10, 5, 3, 1, 5, 3, 1, 3, 2, 2, 2, 2,
+                          2, 2, 0, 65, 0, 65, 66, 1};
             for (i = 0; i < 28; i = i + 1)
-                scripted_step(i, script[i] - "0", want_sw[i], want_frac[i], i >= 18, i >= 2 && i < 22);
+                scripted_step(i, script[i] - "0", 0, want_frac[i], i >= 18, i >= 2 && i < 22);
             $display("restart in lock and lock at 0 matched");
         end
     endtask
@@ -846,7 +1066,9 @@ module dldo_ctrl_tb;
     // A burst of 16 and the synchroniser's latency do not fit in a reference cycle at 6.25 or 7 ns,
     // so each full burst is cut where the ring domain sees the next fref edge. If q ring periods
     // separate the rising ring edges that first sample two fref edges, a cut burst holds q - 1
-    // steps: 15 at 6.25 ns, 13 or 14 at 7 ns. The run climbs, reverses at full burst, locks,
+    // steps: 15 at 6.25 ns, 13 or 14 at 7 ns. Below 64 LSB a pulse is a fraction of an LSB and
+    // the ports show no step for most pulses, so only bursts above 64 LSB are counted. The run
+    // climbs, reverses at full burst, locks,
     // drops LOCK on a long run and locks again, with the burst monitor checking every burst
     // against its decision.
     task automatic run_slow_ring;
@@ -876,10 +1098,10 @@ module dldo_ctrl_tb;
             start();
             checks = 0;
 
-            // Climb at full burst
-            for (i = 0; i < 14; i = i + 1) begin
+            // Climb at full burst, checking the cuts once the pulses are whole LSBs
+            for (i = 0; i < 48; i = i + 1) begin
                 decide(1);
-                if (i >= 6) begin
+                if (i >= 40) begin
                     checked[checks] = cycles;
                     checks = checks + 1;
                 end
@@ -902,7 +1124,7 @@ module dldo_ctrl_tb;
 
             // Long run: LOCK drops and full bursts return
             count = 0;
-            while (lock && count < 40) begin
+            while (lock && count < WINDOW + 40) begin
                 decide(1);
                 count = count + 1;
             end
@@ -957,7 +1179,7 @@ module dldo_ctrl_tb;
 
     // Watchdog
     initial begin
-        wait (cycles >= WATCHDOG_CYCLES * 4);
+        wait (cycles >= WATCHDOG_CYCLES);
         fail("watchdog");
     end
 endmodule

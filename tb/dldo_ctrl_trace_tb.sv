@@ -1,11 +1,37 @@
 // DLDO controller trace testbench
 `timescale 1ns/1ps
 
+`ifndef DLDO_FRACTION_BITS
+`include "dldo_ctrl_loop.vh"
+`endif
+
+// Loop settings, the generated ones unless overridden with -D
+`ifndef TRACE_F
+`define TRACE_F `DLDO_FRACTION_BITS
+`endif
 `ifndef TRACE_I
-`define TRACE_I 4
+`define TRACE_I `DLDO_INTEGRAL
+`endif
+`ifndef TRACE_I_SHIFT
+`define TRACE_I_SHIFT `DLDO_INTEGRAL_SHIFT
 `endif
 `ifndef TRACE_P
-`define TRACE_P 16
+`define TRACE_P `DLDO_KICK
+`endif
+`ifndef TRACE_P_SHIFT
+`define TRACE_P_SHIFT `DLDO_KICK_SHIFT
+`endif
+`ifndef TRACE_B
+`define TRACE_B `DLDO_PULSE
+`endif
+`ifndef TRACE_B_SHIFT
+`define TRACE_B_SHIFT `DLDO_PULSE_SHIFT
+`endif
+`ifndef TRACE_WINDOW
+`define TRACE_WINDOW `DLDO_WINDOW
+`endif
+`ifndef TRACE_LOCK_CHANGES
+`define TRACE_LOCK_CHANGES `DLDO_LOCK_CHANGES
 `endif
 
 module dldo_ctrl_trace_tb;
@@ -24,7 +50,10 @@ module dldo_ctrl_trace_tb;
     wire       lock;
     wire       boost_en;
 
-    dldo_ctrl #(.I(`TRACE_I), .P(`TRACE_P)) dut (
+    dldo_ctrl #(
+        .F(`TRACE_F), .I(`TRACE_I), .I_SHIFT(`TRACE_I_SHIFT), .P(`TRACE_P), .P_SHIFT(`TRACE_P_SHIFT),
+        .B(`TRACE_B), .B_SHIFT(`TRACE_B_SHIFT), .WINDOW(`TRACE_WINDOW), .LOCK_CHANGES(`TRACE_LOCK_CHANGES)
+    ) dut (
         .fref(fref), .freg(freg), .fboost(fboost), .n(n), .enable(enable),
         .sw(sw), .swd(swd), .lock(lock), .boost_en(boost_en)
     );
@@ -86,7 +115,9 @@ module dldo_ctrl_trace_tb;
         if (phase_ns <= 0.0 || phase_ns >= ring_ns) fail("phase_ns outside the ring period");
         file = $fopen(stimulus, "r");
         if (file == 0) fail("stimulus file not readable");
-        $display("TRACE RING %0.4f %0.4f I %0d P %0d N %0d", ring_ns, phase_ns, `TRACE_I, `TRACE_P, n);
+        $display("TRACE RING %0.4f %0.4f N %0d", ring_ns, phase_ns, n);
+        $display("TRACE SETTINGS %0d %0d %0d %0d %0d %0d %0d %0d %0d", dut.F, dut.I, dut.I_SHIFT, dut.P, dut.P_SHIFT,
+                 dut.B, dut.B_SHIFT, dut.WINDOW, dut.LOCK_CHANGES);
 
         // Boost ring on a free-running grid from phase_ns, gated at its rising edges by boost_en
         fork
@@ -112,11 +143,11 @@ module dldo_ctrl_trace_tb;
             status = $fgets(line, file);
             if (status != 0) status = $sscanf(line, "%d %d %s", early, late, extra);
 
-            // Print edge k's decision, LOCK and boost_en with cycle k - 1's code, steps and swd
+            // Print edge k's decision, LOCK and boost_en with cycle k - 1's accumulator, steps and swd
             #(sample_ns);
             if (bits.len() == 0) bits = "-";
-            $display("TRACE %0d %0b %0b %0b %0d %0d %0d %0d %0d %0s", cycle, lock, boost_en, dut.decision,
-                     sw, dut.code, dut.acc, steps, pulses, bits);
+            $display("TRACE %0d %0b %0b %0b %0d %0d %0d %0d %0s", cycle, lock, boost_en, dut.decision,
+                     sw, dut.acc, steps, pulses, bits);
             steps = 0;
             pulses = 0;
             bits = "";

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from apadrop import netlist, runner
+from apadrop import netlist, runner, sizing
 from conftest import CASES, ROOT
 
 CORNERS = (("tt", 27, 1.20), ("ss", 125, 1.08), ("ff", -40, 1.32))
@@ -37,7 +37,7 @@ def test_floated_width_exceeds_the_load_margin():
 def test_floating_msb_segments_are_off(tmp_path, need_ngspice, process, temp, vin):
     text = (ROOT / "cells/dldo_switch_array.spice").read_text()
     deck = CASES / "decks" / "array_gate.sp.j2"
-    base = dict(process=process, temp=temp, vin=vin)
+    base = dict(process=process, res=sizing.RES_CORNERS.get(process, "typ"), temp=temp, vin=vin)
     jobs = [
         runner.Job("open", deck, base | {"msb": vin, "probe": "g9open"}, ("imax_ma", "gate_v"), files={"array.spice": floated_netlist(text)}),
         runner.Job("on", deck, base | {"msb": vin, "probe": ""}, ("imax_ma",), files={"array.spice": text}),

@@ -106,9 +106,11 @@ C0 a VSS 0.2f
 
 def test_kit_mos_resistors_and_capacitors_pass():
     tables.check_devices("dldo_boost_osc", NETLIST)
+    # the array's bleeder is the kit's rppd subcircuit
+    tables.check_devices("dldo_switch_array", NETLIST.replace(".ends", "X14 VREG a VSS rppd l=7.51u w=1u\n.ends"))
 
 
-@pytest.mark.parametrize("line", ["D0 a VSS dantenna l=1u w=1u", "X2 a b VSS VSS sg13_hv_nmos w=1u l=0.45u",
+@pytest.mark.parametrize("line", ["D0 a VSS dantenna l=1u w=1u", "X2 a b VSS VSS sg13_hv_nmos w=1u l=0.45u", "X4 a b VSS rhigh l=1u w=1u",
                                   "V0 a 0 1.2", "X3 a b VSS my_inverter"])
 def test_any_other_element_fails(line):
     with pytest.raises(tables.TableError, match="neither"):

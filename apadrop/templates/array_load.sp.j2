@@ -1,5 +1,6 @@
 * switch array load current at {{ process }}, {{ temp }} C, VIN {{ vin }} V
 .lib cornerMOSlv.lib mos_{{ process }}
+.lib cornerRES.lib res_{{ res }}
 .include array.spice
 .temp {{ temp }}
 

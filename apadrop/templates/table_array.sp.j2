@@ -1,6 +1,7 @@
 * switch array current into VREG at {{ process }}, {{ temp }} C, VIN {{ vin }} V, {{ label }}
 * netlist sha1 {{ netlist_id }}
 .lib cornerMOSlv.lib mos_{{ process }}
+.lib cornerRES.lib res_{{ res }}
 .include array.spice
 .temp {{ temp }}
 

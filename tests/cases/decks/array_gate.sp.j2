@@ -1,5 +1,6 @@
 * switch array with the MSB gate line either driven or open
 .lib cornerMOSlv.lib mos_{{ process }}
+.lib cornerRES.lib res_{{ res }}
 .include array.spice
 .temp {{ temp }}
 

@@ -54,6 +54,18 @@ The spec file (specs/sg13g2_dldo.toml) holds the kit, the VIN range, F_REF, the 
 
 Bits 0 to 3 and the dither unit are single devices of 1, 2, 4, 8 and 1 units. Bits 4 to 9 are built from segments of 16 units, and bit b holds 2^(b-4) segments. runs/sizing/dldo_switch_array.md gives the chosen unit width and the array current on the schematic, and signoff's report gives it after extraction.
 
+A bleeder of four rppd segments in series (1 x 7.51 um each) runs from VREG to VSS, so the loop can hold lock at no load, where the replica alone would load VREG. The spec file's bleeder_kohm sets its value (8.0 kohm at res_typ and 27 C), and `apadrop size` solves the segment length from the kit's rppd model. The unit width is chosen on the switches alone, and the array currents in runs/sizing/dldo_switch_array.md are taken at the VREG port, with the bleeder's current already subtracted. The ss margin on the schematic is 19.1 % with the bleeder, under the 20 % target and inside the 10 to 30 % bounds. The bleeder draws at most about 170 uA (VREG 1.22 V over 7.2 kohm at res_bcs), which adds a line of 170 uA to the quiescent budget of 230 uA.
+
+The bleeder figures come from ngspice runs of tests/cases/decks/bleeder.sp.j2 with every switch off, and load_current from `signoff run` of a configuration that held only this cell and the load bench:
+
+| Corner | Bleeder, schematic (kohm) | Bleeder, RC-extracted (kohm) | load_current (mA) |
+|---|---|---|---|
+| tt_1p20V_27C (res_typ) | 7.998 | 8.045 | 17.260 |
+| ss_1p08V_125C (res_wcs) | 8.918 | 8.969 | 11.588 |
+| ff_1p32V_m40C (res_bcs) | 7.177 | 7.223 | 25.922 |
+
+The bleeder lies outside the substrate ring, so dldo_core must keep the substrate at that corner of the array tied to VSS.
+
 ## 8T bit cell
 
 | Port | Direction | Meaning |
@@ -165,7 +177,21 @@ The loop model reads its plant from tables that `apadrop tables SPEC` measures o
 | level_CORNER.csv | largest delay from an F_REG rise to the FDIV rise and fall that it causes, from 0.50 V to VIN in 100 mV steps |
 | boost.csv | period of the boost ring and its mean VIN current |
 
-`apadrop model SPEC` steps VREG 50 times a reference cycle with the controller model (apadrop/controller.py, matched with the RTL cycle by cycle in tests/test_controller_model.py) and writes runs/model/report.md. apadrop/loopmath.py holds the reference paper's equations (1) and (5) to (7) and a discrete-time loop gain with the proportional path, with hand calculations in tests/test_loopmath.py. I, P and C_OUT are not chosen yet, the light-load design is not made, and the report shows that no point locks at no load (signoff/pending).
+`apadrop model SPEC` steps VREG 50 times a reference cycle with the controller model (apadrop/controller.py, matched with the RTL cycle by cycle in tests/test_controller_model.py) at every corner and N, at 5 mA and at no load. The dither unit switches at each FDIV edge, a reference step lands at the fref fall and each FDIV edge comes late by the shifter's delay. The command writes runs/model/report.md, with each point's lock time, VREG range, ripple, settling, longest run of equal decisions after LOCK, crossover, phase margin, output pole and equation (1) at 10 mA, and equation (7) for the 1 to 8 mA step. It also writes rtl/dldo_ctrl_loop.vh, the RTL's parameters, from the spec file's [loop] section. apadrop/loopmath.py holds the reference paper's equations (1) and (5) to (7) and a discrete-time loop gain with the proportional path, with hand calculations in tests/test_loopmath.py. The last section of the report, copied from runs/model/attempts.md, records the three attempts that led to the light-load design.
+
+| Setting | Value |
+|---|---|
+| Fraction bits | 10 (1 LSB = 1024 units) |
+| Integral step in lock | (acc >> 11) OR 1 units |
+| Kick in lock | (acc >> 9) OR 32 units, in velocity form (twice the kick with the integral step at each reversal) |
+| Burst pulse | (acc >> 6) OR 2 units under 64 LSB, 1 LSB above |
+| Mean at a reversal | full precision |
+| Drop window | 255 equal decisions |
+| LOCK | 8 sign changes within 256 cycles |
+| C_OUT | 150.2 pF drawn (dldo_cout) |
+| Bleeder | 8 kohm rppd in dldo_switch_array |
+
+The steps scale with the code because VREG moves less per LSB the more devices are on. At no load the lock code is under one LSB at ff, and a whole-LSB burst pulse there moves VREG by hundreds of mV.
 
 ## Loop controller
 
@@ -177,15 +203,15 @@ The loop model reads its plant from tables that `apadrop tables SPEC` measures o
 | n | input | divider ratio N, even (bit 0 is not used), 4 to 62 |
 | enable | input | 0 holds the loop at start (code 0, every switch off) |
 | sw[9:0] | output | binary switch code |
-| swd | output | dither unit, from the sigma-delta on the 5 fraction bits |
+| swd | output | dither unit, from the sigma-delta on the 10 fraction bits |
 | lock | output | loop locked |
 | boost_en | output | runs the boost ring |
 
-`make icarus` runs the Icarus tests of tb/dldo_ctrl_tb.sv, and `make ctrl-bench` runs the same list under Verilator. The list in mk/ctrl.mk is the bench plusargs of designs/dldo_ctrl.json, 12 runs, the most that signoff allows: plant, retarget, swing, handover, restart (followed by the rails test), window (followed by the floor test), clocks, arith, switch, lowlock, and slowring at a boost period of 6.25 ns and of 7 ns (`+test=slowring +boost_ns=6.25`). The arith, switch and lowlock runs check exact codes and dither pulses, worked out in the testbench comments from scripted decisions. A burst monitor in the testbench watches every run and fails a burst that turns, steps more than one LSB after its first step, holds more than 16 steps, or runs on more than two ring periods past the next fref edge. `make signoff-ctrl` runs the block sign-off, whose design, bench, coverage, mutants and faults checks pass and whose later checks wait for the synthesis and layout flow.
+`make icarus` runs the Icarus tests of tb/dldo_ctrl_tb.sv, and `make ctrl-bench` runs the same list under Verilator. The list in mk/ctrl.mk is the bench plusargs of designs/dldo_ctrl.json, 12 runs, the most that signoff allows: plant, retarget, swing, handover, restart (followed by the rails test), window (followed by the floor test), clocks, arith, switch, lowlock, and slowring at a boost period of 6.25 ns and of 7 ns (`+test=slowring +boost_ns=6.25`). The arith, switch and lowlock runs check exact codes and dither pulses, worked out in the testbench comments from scripted decisions. A burst monitor in the testbench watches every run and fails a burst that turns, steps more than one LSB after its first step, holds more than 16 steps, or runs on more than two ring periods past the next fref edge. The plant and retarget runs require the code to stay within 2 LSB plus twice the kick of the target on every locked cycle, and the handover, restart and window runs compare the boost climb with a model in the testbench. The rtl/dldo_ctrl_loop.vh file that `apadrop model` writes sets the parameters, so every compile of the RTL needs `-I rtl`. `make signoff-ctrl` runs the block sign-off, whose design, bench, coverage, mutants and faults checks pass and whose later checks wait for the synthesis and layout flow.
 
 At the slowest boost periods (6.25 ns is the bound at ss_1p08V_125C), a burst of 16 and the ring domain's synchroniser do not fit in one reference cycle. A burst is therefore cut on the falling ring edge at which the ring domain sees the next fref edge, and the next burst starts one ring period later with the direction that the same edge takes from the decision. The pulses between the fref edge and the cut keep the old direction. A full burst then holds 15 steps at 6.25 ns and 13 or 14 at 7 ns (slowring runs), so the start-up climb at ss_1p08V_125C takes about 54 reference cycles for 800 codes, not 50.
 
-The loop model's controller (apadrop/controller.py) steps dldo_ctrl one reference cycle at a time. Each step takes the decision, or derives it from the cycle's FDIV edge count through the model's own divider and PFD, and returns the code, the accumulator, the filter steps of the cycle, the swd pulses, LOCK and boost_en. tests/test_controller_model.py runs tb/dldo_ctrl_trace_tb.sv in Icarus on eight decision sequences (start-up, rails, slow rings at 6.25, 7 and 8.33 ns, other I and P, runs of equal decisions, and the arith script) and requires the model and the RTL to agree in every cycle. `make ctrl-model` runs it alone.
+The loop model's controller (apadrop/controller.py) steps dldo_ctrl one reference cycle at a time. Each step takes the decision, or derives it from the cycle's FDIV edge count through the model's own divider and PFD, and returns the code, the accumulator, the filter steps of the cycle, the swd pulses, LOCK and boost_en. tests/test_controller_model.py runs tb/dldo_ctrl_trace_tb.sv in Icarus on eight decision sequences (start-up, rails, slow rings at 6.25, 7 and 8.33 ns, settings that differ from the chosen ones in every field, runs of equal decisions, and the arith script) and requires the model and the RTL to agree in every cycle. `make ctrl-model` runs it alone.
 
 ## Folders
 

@@ -26,11 +26,14 @@ Probe: 2 fingers of 2 um, L = 0.13 um, VGS = -VIN.
 | Unit width | 0.26 um |
 | Segment | 16 units, 2 fingers of 2.08 um |
 | Switched width, dither unit included | 266.24 um |
+| Bleeder, VREG to VSS | 4 rppd in series, 1 x 7.51 um each, 8.00 kohm at res_typ and 27 C |
 
 ## Array current on the schematic
 
+The unit is chosen on the switches alone. The currents below are taken at the VREG port, so the bleeder's current is subtracted from them.
+
 | Corner | imax_ma | Margin |
 |---|---|---|
-| tt_1.20V_27C | 18.134 | 81.3% |
-| ss_1.08V_125C | 12.017 | 20.2% |
-| ff_1.32V_-40C | 27.815 | 178.1% |
+| tt_1.20V_27C | 18.003 | 80.0% |
+| ss_1.08V_125C | 11.912 | 19.1% |
+| ff_1.32V_-40C | 27.651 | 176.5% |
