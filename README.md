@@ -34,8 +34,8 @@ Run the tests and the sign-off:
 |---|---|
 | `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes cells/dldo_switch_array.spice, layout/dldo_switch_array.toml and runs/sizing/; writes the replica's netlist and layout parameters with the M of runs/window/trim_table.toml |
 | `apadrop size SPEC --window` | also chooses M, draws and extracts the replica, measures its F_REG against VREG at every TRIM code and point of the spec file, and refines each lock point by runs of the replica until F_REG is within 1 % of N x F_REF, and writes the TRIM table and the report under runs/window/ (about 26 minutes with `--workers 7` on 8 cores; `--schematic` runs it on the schematic); it exits with 1 when a lock point misses the window |
-| `apadrop tables SPEC` | copies the extracted netlists of dldo_switch_array, dldo_replica, dldo_boost_osc and dldo_level_up from build/extracted/, measures the loop model's plant tables on them at the three corners of signoff/apadrop.limits.toml and writes runs/model/tables/ (about 9 minutes with `--workers 4`); `--extract` runs `make layout` and `signoff extract` first |
-| `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables with the controller model and writes runs/model/report.md (under 2 s on one core); it exits with 1 when a point misses |
+| `apadrop tables SPEC` | copies the extracted netlists of dldo_switch_array, dldo_replica, dldo_boost_osc and dldo_level_up from build/extracted/, measures the loop model's plant tables on them at the three corners of signoff/apadrop.limits.toml and writes runs/model/tables/ (281 s with `--workers 8` for the tables committed in eb89dc5); `--extract` runs `make layout` and `signoff extract` first |
+| `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables with the controller model, writes runs/model/report.md and the RTL's parameters in rtl/dldo_ctrl_loop.vh (2.2 s of processor time at commit eb89dc5); it exits with 1 when a point misses |
 | `make layout` | draws build/gds/dldo_switch_array.gds from the layout parameters with KLayout |
 | `make guard-ring` | runs the guard-ring rule script on the array's GDS |
 | `make signoff` | runs the sign-off configuration signoff/apadrop.toml |
