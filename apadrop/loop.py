@@ -271,10 +271,9 @@ def small_signal(result, plant, n, ctrl):
         result.crossover_khz = margins.crossover_hz / 1e3
         result.phase_margin_deg = margins.phase_margin_deg
 
-    # equation (1) at 10 mA: the replica and the array's own draw at this VREG, and the budget lines not simulated
+    # quiescent draw: the replica and the array's own draw at this VREG, and the budget lines not simulated
     bleed = max(0.0, -interpolate(plant.vregs, plant.off, vreg))
     result.quiescent_ua = plant.replica_current_ua(vreg) + bleed + UNSIMULATED_UA
-    result.efficiency_pct = 100.0 * loopmath.efficiency(EFFICIENCY_LOAD_A, result.quiescent_ua * 1e-6, vreg, vreg + 0.1)[0]
 
 
 def judge(result, vin, limits, window=None):
@@ -283,6 +282,10 @@ def judge(result, vin, limits, window=None):
         result.problems.append(f"lock {result.lock_us:g} us over {limits['lock_us']:g} us")
     if result.lock_us >= NO_LOCK_US:
         return result
+
+    # equation (1) at 10 mA with the quiescent draw at the locked VREG
+    if not math.isnan(result.quiescent_ua):
+        result.efficiency_pct = 100.0 * loopmath.efficiency(EFFICIENCY_LOAD_A, result.quiescent_ua * 1e-6, result.vreg, vin)[0]
     if result.vreg_min < limits["vreg_floor"]:
         result.problems.append(f"VREG {result.vreg_min:.3f} V under {limits['vreg_floor']:.2f} V")
     if vin - result.vreg_max < limits["headroom"] - 1e-9:
@@ -372,7 +375,7 @@ def report_text(results, settings, drawn_pf, source, command, seconds, attempts=
         "",
         "## Settings",
         "",
-        "Steps are in units of 1/1024 LSB with the fraction bits below. The RTL takes them from rtl/dldo_ctrl_loop.vh, which this command writes.",
+        f"Steps are in units of 1/{1 << settings.fraction_bits} LSB. The RTL takes them from rtl/dldo_ctrl_loop.vh, which this command writes.",
         "",
         "| Setting | Value |",
         "|---|---|",

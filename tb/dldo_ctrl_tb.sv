@@ -727,28 +727,28 @@ module dldo_ctrl_tb;
     endtask
 
     // Lock detector window and long-run bounds
-    // The lead's fourth reversal (decision 8) takes the burst down to one pulse, so the window
+    // The lead-in's fourth reversal (decision 8) takes the burst down to one pulse, so the window
     // counts from decision 9 and ends on decision 264, its 256th cycle. Changes follow 36 cycles
     // apart from decision 12, so the eighth lands on decision 264 or, one decision later, 265.
     // Locked, a run of 255 repeats after the last change keeps LOCK and the 256th drops it.
     task automatic run_window;
-        string lead;
+        string lead_in;
         string changes;
         integer i;
         begin
-            lead = "111112121111";
+            lead_in = "111112121111";
             changes = "";
             for (i = 0; i < 7; i = i + 1) changes = {changes, repeated(i % 2 == 0 ? "2" : "1", 36)};
             n = 6'd8;
             drive = 3'd1;
             start();
-            play({lead, changes, "2"}, 0);
+            play({lead_in, changes, "2"}, 0);
             if (lock) fail("lock before the eighth change");
             play("1", 0);
             if (lock) fail("lock with the eighth change past the window");
             $display("eighth change one cycle past the window: no lock");
             start();
-            play({lead, changes}, 0);
+            play({lead_in, changes}, 0);
             if (lock) fail("lock before the eighth change");
             play("1", 0);
             if (!lock) fail("no lock with the eighth change on the last window cycle");
@@ -764,7 +764,7 @@ module dldo_ctrl_tb;
     endtask
 
     // Accumulator floor at burst size 1
-    // The lead leaves one pulse a cycle at code 61, where each pulse is (acc >> 6) | 2 and
+    // The lead-in leaves one pulse a cycle at code 61, where each pulse is (acc >> 6) | 2 and
     // shrinks with the code. After 255 repeats the long run brings back bursts of 16, which take
     // the code to the floor. The boost model checks every code, and zero must then hold with no
     // dither pulse.

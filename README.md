@@ -54,9 +54,9 @@ The spec file (specs/sg13g2_dldo.toml) holds the kit, the VIN range, F_REF, the 
 
 Bits 0 to 3 and the dither unit are single devices of 1, 2, 4, 8 and 1 units. Bits 4 to 9 are built from segments of 16 units, and bit b holds 2^(b-4) segments. runs/sizing/dldo_switch_array.md gives the chosen unit width and the array current on the schematic, and signoff's report gives it after extraction.
 
-A bleeder of four rppd segments in series (1 x 7.51 um each) runs from VREG to VSS, so the loop can hold lock at no load, where the replica alone would load VREG. The spec file's bleeder_kohm sets its value (8.0 kohm at res_typ and 27 C), and `apadrop size` solves the segment length from the kit's rppd model. The unit width is chosen on the switches alone, and the array currents in runs/sizing/dldo_switch_array.md are taken at the VREG port, with the bleeder's current already subtracted. The ss margin on the schematic is 19.1 % with the bleeder, under the 20 % target and inside the 10 to 30 % bounds. The bleeder draws at most about 170 uA (VREG 1.22 V over 7.2 kohm at res_bcs), which adds a line of 170 uA to the quiescent budget of 230 uA.
+A bleeder of four rppd segments in series (1 x 7.51 um each) runs from VREG to VSS, so the loop can hold lock at no load, where the replica alone would load VREG. The spec file's bleeder_kohm sets its value (8.0 kohm at res_typ and 27 C), and `apadrop size` solves the segment length from the kit's rppd model. The unit width is chosen on the switches alone, and the array currents in runs/sizing/dldo_switch_array.md are taken at the VREG port, with the bleeder's current already subtracted. The ss margin on the schematic is 19.1 % with the bleeder (runs/sizing/dldo_switch_array.md, from `apadrop size specs/sg13g2_dldo.toml` at commit eb89dc5), under the 20 % target and inside the 10 to 30 % bounds. The bleeder draws at most about 170 uA (VREG 1.22 V over 7.2 kohm at res_bcs), which adds a line of 170 uA to the quiescent budget of 230 uA.
 
-The bleeder figures come from ngspice runs of tests/cases/decks/bleeder.sp.j2 with every switch off, and load_current from `signoff run` of a configuration that held only this cell and the load bench:
+The bleeder figures come from ngspice runs of tests/cases/decks/bleeder.sp.j2 with every switch off: on the schematic in tests/test_bleeder.py (test_committed_bleeder_in_ngspice), and on the RC-extracted array once, outside CI, on the pex netlist of a sign-off run that held only this cell and the load bench. load_current comes from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit 5f60591:
 
 | Corner | Bleeder, schematic (kohm) | Bleeder, RC-extracted (kohm) | load_current (mA) |
 |---|---|---|---|
