@@ -6,7 +6,7 @@ SPEC ?= specs/sg13g2_dldo.toml
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-CELLS := dldo_switch_array sram8t_cell dldo_replica dldo_level_up dldo_boost_osc dldo_cout
+CELLS := dldo_switch_array sram8t_cell dldo_replica dldo_level_up dldo_boost_osc dldo_cout dldo_core
 
 # The kit's PCell library writes fixed file names into TMPDIR when it loads, so parallel runs each get their own.
 draw = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $< $(1) -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
@@ -44,6 +44,11 @@ build/gds/dldo_cout.gds: layout/dldo_cout.py layout/dldo_cout.toml layout/canvas
 build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
 	$(call draw,-rd params=layout/dldo_replica.toml)
+
+# The core reads its four parts' GDS from the folder it writes to
+build/gds/dldo_core.gds: layout/dldo_core.py layout/straps.py layout/canvas.py build/gds/dldo_switch_array.gds build/gds/dldo_replica.gds build/gds/dldo_level_up.gds build/gds/dldo_boost_osc.gds
+	mkdir -p $(@D)
+	$(call draw,)
 
 guard-ring: build/gds/dldo_switch_array.gds
 	$(PYTHON) layout/rules/guard_ring.py $<

@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cout, loop, replica, runner, sizing, spec, tables, window
+from . import core, cout, loop, replica, runner, sizing, spec, tables, window
 
 TRIM_TABLE = Path("runs") / "window" / "trim_table.toml"
 CELL_NETLIST = Path("cells") / "sram8t_cell.spice"
@@ -72,10 +72,11 @@ def run_model(design, arguments, say=print):
     command = f"apadrop model {design['path']}"
     root = Path(arguments.out)
     attempts = root / "runs" / "model" / "attempts.md"
+    notes = root / "runs" / "model" / "core_tables.md"
     folder = root / "runs" / "model"
     folder.mkdir(parents=True, exist_ok=True)
     text = loop.report_text(results, settings, cout.plan(design).capacitance_pf(), commit_text(), command, seconds,
-                            attempts.read_text() if attempts.is_file() else "")
+                            "\n\n".join(path.read_text().strip() for path in (notes, attempts) if path.is_file()))
     (folder / "report.md").write_text(text)
     header = root / loop.HEADER
     header.parent.mkdir(parents=True, exist_ok=True)
@@ -95,12 +96,13 @@ def main(argv=None):
     size.add_argument("--window", action="store_true", help="also choose M and the TRIM table by the regulation-window study")
     size.add_argument("--schematic", action="store_true", help="run the window study on the schematic instead of the extracted replica")
     size.add_argument("--workers", type=int, help="parallel ngspice runs of the window study (default: one per core)")
-    plant = commands.add_parser("tables", help="measure the loop model's plant tables on the extracted cells")
+    plant = commands.add_parser("tables", help="measure the loop model's plant tables through the ports of the extracted dldo_core")
     plant.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")
-    plant.add_argument("--runs", default="build/tables", help="folder for the netlist copies and the ngspice run folders")
+    plant.add_argument("--runs", default="build/tables", help="folder for the netlist copy and the ngspice run folders")
     plant.add_argument("--out", default=".", help="project root to write runs/model/tables/ under")
     plant.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
     plant.add_argument("--extract", action="store_true", help="run make layout and signoff extract first")
+    plant.add_argument("--netlist", default=str(core.NETLIST), help="extracted dldo_core netlist (default: %(default)s)")
     discrete = commands.add_parser("model", help="step the loop at every corner, N and load on the plant tables")
     discrete.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")
     discrete.add_argument("--out", default=".", help="project root to write runs/model/report.md under")
@@ -115,8 +117,9 @@ def main(argv=None):
             if arguments.workers is not None and arguments.workers < 1:
                 raise tables.TableError("--workers needs a count of 1 or more")
             if arguments.extract:
-                tables.extract()
-            tables.measure(design, arguments.out, arguments.runs, arguments.workers, f"apadrop tables {arguments.spec}", commit_text())
+                tables.extract(core.CELL)
+            core.measure(design, arguments.out, arguments.runs, arguments.workers, f"apadrop tables {arguments.spec}", commit_text(),
+                         Path(arguments.netlist))
             return 0
         if arguments.schematic and not arguments.window:
             raise window.StudyError("--schematic needs --window")

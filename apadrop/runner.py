@@ -46,6 +46,7 @@ class Result:
     folder: Path
     measures: dict
     data: dict
+    cpu_seconds: float = 0.0
 
 
 def kit_root():
@@ -136,12 +137,14 @@ def run_one(job, root):
         (folder / name).write_text(text)
     (folder / "deck.sp").write_text(render(job.template, job.context))
 
+    # Wait on the process itself to read its own processor time
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    process = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True
-    )
-    log = process.stdout + process.stderr
-    (folder / "run.log").write_text(log)
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_seconds = usage.ru_utime + usage.ru_stime
+    log = (folder / "run.log").read_text()
     if process.returncode != 0:
         raise RunError(f"{job.name}: ngspice exited with {process.returncode}; see {folder / 'run.log'}")
     try:
@@ -150,7 +153,7 @@ def run_one(job, root):
         data = parse_data(folder / job.data, job.columns) if job.data else {}
     except RunError as error:
         raise RunError(f"{job.name}: {error}; see {folder / 'run.log'}") from None
-    return Result(job.name, folder, measures, data)
+    return Result(job.name, folder, measures, data, cpu_seconds)
 
 
 def run_all(jobs, root, workers=None, say=print):

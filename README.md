@@ -34,7 +34,7 @@ Run the tests and the sign-off:
 |---|---|
 | `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes cells/dldo_switch_array.spice, layout/dldo_switch_array.toml and runs/sizing/; writes the replica's netlist and layout parameters with the M of runs/window/trim_table.toml |
 | `apadrop size SPEC --window` | also chooses M, draws and extracts the replica, measures its F_REG against VREG at every TRIM code and point of the spec file, and refines each lock point by runs of the replica until F_REG is within 1 % of N x F_REF, and writes the TRIM table and the report under runs/window/ (about 26 minutes with `--workers 7` on 8 cores; `--schematic` runs it on the schematic); it exits with 1 when a lock point misses the window |
-| `apadrop tables SPEC` | copies the extracted netlists of dldo_switch_array, dldo_replica, dldo_boost_osc and dldo_level_up from build/extracted/, measures the loop model's plant tables on them at the three corners of signoff/apadrop.limits.toml and writes runs/model/tables/ (281 s with `--workers 8` for the tables committed in eb89dc5); `--extract` runs `make layout` and `signoff extract` first |
+| `apadrop tables SPEC` | measures the loop model's plant tables through the ports of the extracted dldo_core (build/extracted/dldo_core.spice, or `--netlist PATH`) at the three corners of signoff/apadrop.limits.toml and writes runs/model/tables/ (820 core-seconds in 148 s with `--workers 8`, runs/model/report.md); `--extract` runs `make layout` and `signoff extract` first |
 | `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables with the controller model, writes runs/model/report.md and the RTL's parameters in rtl/dldo_ctrl_loop.vh (2.2 s of processor time at commit eb89dc5); it exits with 1 when a point misses |
 | `make layout` | draws build/gds/dldo_switch_array.gds from the layout parameters with KLayout |
 | `make guard-ring` | runs the guard-ring rule script on the array's GDS |
@@ -166,16 +166,49 @@ The spec file draws 20 units of 70.7 um (4 rows of 5), 150.2 pF at cap_typ by th
 | ss_1p08V_125C | cap_wcs | 165.60 |
 | ff_1p32V_m40C | cap_bcs | 135.52 |
 
+## Analog core
+
+dldo_core places dldo_switch_array, dldo_replica, dldo_level_up and dldo_boost_osc once each and joins them in metal, so that a bench finds all four in one extracted netlist and the macro has its analog half. You set the switch code, TRIM and both enables, hold VREG, and read F_REG, FDIV and the boost clock through its ports. layout/dldo_core.py reads the four cells' GDS from build/gds/ and places them as instances without changing them.
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| VIN | supply | VIN | input supply, on a TopMetal1 strap at the right edge |
+| VREG | supply | VREG | regulated supply, on a TopMetal1 strap at the right edge |
+| VSS | ground | | ground of every cell and of the substrate, Metal2 at the left edge |
+| SW0 to SW9 | input | VIN | binary switch code, high turns the bit on |
+| SWD | input | VIN | dither unit, high turns it on |
+| EN | input | VIN or VREG | high runs the replica, low stops it with FREG high |
+| TRIM0 to TRIM3 | input | VIN or VREG | period stages of the replica, from the TRIM table |
+| FREG | output | VREG | replica clock, which also drives the level shifter |
+| FDIV | output | VIN | F_REG divided by 2, at the bottom edge |
+| BOOST_EN | input | VIN | high runs the boost ring, low stops it with FBOOST low |
+| FBOOST | output | VIN | boost clock |
+
+The shifter, the replica and the array (turned by 270 degrees) are stacked from the bottom, and the boost ring stands beside the array, turned by 90 degrees. A VSS bus in Metal1 and Metal2 runs between the replica and the array. The switch code, TRIM, EN, FREG and VSS leave at the left edge, FDIV at the bottom edge, and BOOST_EN and FBOOST at the right edge. The bleeder lies outside the array's substrate ring, so dldo_core draws a p-tap strip on VSS beside and under it. EN and TRIM drive gates of the replica only, so a VIN-level driver, as the controller is, does no harm.
+
+VIN and VREG reach their pins on TopMetal1 straps that cover the array's Metal5 plates through 540 TopVia1 cuts each. The straps carry the load current, so each must stay within 0.5 ohm. The generator counts the TopMetal1 squares from the middle of the plate to the pin at the kit's high-end sheet resistance (21 mohm per square), leaving out the cuts and the plate's own Metal5 in parallel, and stops when a net is over the limit. tests/test_core_straps.py measures the straps again on the built GDS and holds a drawn case by hand. The replica, the shifter and the boost ring draw microamps and take their supplies in lower metals from the same straps.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 69.650 x 59.025 um (4,111.1 um2) | layout/dldo_core.py |
+| VIN strap | 66.8 mohm (19.36 and 14.31 um of a 10.58 um wide strap, 3.182 squares) | layout/dldo_core.py |
+| VREG strap | 66.8 mohm (3.182 squares) | layout/dldo_core.py |
+| Devices | 649 in the extracted netlist (359 sg13_lv_pmos, 286 sg13_lv_nmos, 4 rppd) and 1,447 capacitors | `signoff extract signoff/apadrop.toml dldo_core` |
+
+signoff extracts dldo_core with parasitics "c", because the replica's RC netlist runs about 11 times slower for 0.4 % in F_REG. The load row holds the power path on the RC-extracted array.
+
 ## Loop model
 
-The loop model reads its plant from tables that `apadrop tables SPEC` measures on the extracted cells, one set for each corner of signoff/apadrop.limits.toml. Each table's first line names the command, the commit and the sha1 of the netlist it was measured on. The command copies build/extracted/CELL.spice once at its start and stops if a netlist is missing or older than its GDS, so you must run `signoff extract signoff/apadrop.toml dldo_switch_array dldo_replica dldo_boost_osc dldo_level_up` after `make layout` (or pass `--extract`).
+The loop model reads its plant from tables that `apadrop tables SPEC` measures through the ports of the extracted dldo_core, one set for each corner of signoff/apadrop.limits.toml. apadrop/core.py holds the measurement, so the loop bench can take its tables from the same code. Each table's first line names the command, the commit and the sha1 of the netlist. The command stops if the netlist is missing, older than its GDS, holds no dldo_core with the ports below, or holds a device other than the kit's MOS and rppd, so you must run `signoff extract signoff/apadrop.toml dldo_core` after `make layout` (or pass `--extract`). A failed ngspice run, or a step in which FREG does not toggle often enough, stops it too.
 
 | Table | Contents |
 |---|---|
-| array_CORNER.csv | current into VREG of each bit (SW0 to SW9, SWD) with every other bit off, and with every bit off, by a DC sweep of VREG from 0.40 V to VIN in 5 mV steps on the RC-extracted array |
-| replica_CORNER.csv | F_REG and the mean VREG current over the measured period at each TRIM code of the corner's process, in 20 mV steps within 120 mV of each lock point and 100 mV steps elsewhere from 0.50 V to VIN |
-| level_CORNER.csv | largest delay from an F_REG rise to the FDIV rise and fall that it causes, from 0.50 V to VIN in 100 mV steps |
-| boost.csv | period of the boost ring and its mean VIN current |
+| array_CORNER.csv | current into VREG of each bit (SW0 to SW9, SWD) with every other bit off, and with every bit off (the bleeder and the stopped replica), by one nested DC sweep of VREG from 0.40 V to VIN in 10 mV steps at the corner's VIN, with EN and BOOST_EN low |
+| replica_CORNER.csv | F_REG and the replica's and shifter's VREG current (the running current less the stopped core's) at the TRIM table's entry, from one staircase transient for each N of four VREG steps 30 mV apart, from 30 mV under to 60 mV over the window study's lock and no higher than VIN, three periods after one in each step |
+| level_CORNER.csv | largest delay from an F_REG rise to the FDIV rise and fall that it causes, in the same steps, FDIV loaded with 10 fF |
+| boost.csv | period of the boost ring over two cycles after one with FBOOST loaded with 20 fF and the replica stopped, and its mean VIN current |
+
+EN, TRIM and the switch code are driven at VIN, as the controller drives them. The staircase's time step is a hundredth of the shortest period, which reads F_REG 0.46 % low against a 15 ps step at ss_1p08V_125C, N = 16. One corner and N costs about 2.1 core-minutes (a staircase of 63 to 70 core-seconds, the DC sweeps 11 to 18, the boost run 41 to 47), over the 1.5 that the plan aimed at. runs/model/report.md has a section on what changed against the tables of the separate cells.
 
 `apadrop model SPEC` steps VREG 50 times a reference cycle with the controller model (apadrop/controller.py, matched with the RTL cycle by cycle in tests/test_controller_model.py) at every corner and N, at 5 mA and at no load. The dither unit switches at each FDIV edge, a reference step lands at the fref fall and each FDIV edge comes late by the shifter's delay. The command writes runs/model/report.md, with each point's lock time, VREG range, ripple, settling, longest run of equal decisions after LOCK, crossover, phase margin, output pole and equation (1) at 10 mA, and equation (7) for the 1 to 8 mA step. It also writes rtl/dldo_ctrl_loop.vh, the RTL's parameters, from the spec file's [loop] section. apadrop/loopmath.py holds the reference paper's equations (1) and (5) to (7) and a discrete-time loop gain with the proportional path, with hand calculations in tests/test_loopmath.py. The last section of the report, copied from runs/model/attempts.md, records the three attempts that led to the light-load design.
 

@@ -1,0 +1,31 @@
+## Tables through dldo_core
+
+`apadrop model` copies this section from runs/model/core_tables.md, a file that no command generates. Its figures come from `apadrop tables specs/sg13g2_dldo.toml --workers 8` on the extracted dldo_core (the tables' first lines name the commit and the netlist) and from the tables of commit c0788ac, which were measured on the four extracted cells one by one. The model runs above use the dldo_core tables.
+
+The replica drives the level shifter's input inside dldo_core, while the window study ran it with nothing on FREG. At the study's lock VREG it runs 2.7 to 4.5 % slower, so every lock point lies 7 to 21 mV higher than the study found (lock VREG below by interpolation in ln F between the staircase's steps). A separate run of the extracted replica driving the extracted shifter at tt_1p20V_27C, N = 12, 0.8985 V gave 115.89 MHz, against 115.87 MHz through dldo_core and 120.1 MHz in the study (tests/test_core_tables.py). signoff/pending lists the shift as plan:window:shifter_load.
+
+| Corner | N | TRIM | Study's lock (V) | F_REG there through dldo_core (MHz) | Lock through dldo_core (V) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 8 | 11 | 0.8684 | 77.69 | 0.8766 |
+| tt_1p20V_27C | 12 | 3 | 0.8985 | 115.87 | 0.9092 |
+| tt_1p20V_27C | 16 | 0 | 0.9464 | 153.96 | 0.9597 |
+| ss_1p08V_125C | 8 | 0 | 0.8231 | 77.31 | 0.8320 |
+| ss_1p08V_125C | 12 | 0 | 0.9382 | 115.32 | 0.9523 |
+| ss_1p08V_125C | 16 | 0 | 1.0467 | 152.81 | 1.0675 |
+| ff_1p32V_m40C | 8 | 12 | 0.7988 | 77.74 | 0.8059 |
+| ff_1p32V_m40C | 12 | 6 | 0.8528 | 116.75 | 0.8606 |
+| ff_1p32V_m40C | 16 | 0 | 0.8627 | 154.39 | 0.8730 |
+
+The array's columns now come from the "c" netlist of dldo_core, which leaves out the wiring resistance that the RC-extracted array holds. The bits, each with every other bit off, add up to the currents below at VREG = VIN - 150 mV. At tt the sum lies 0.07 % from the schematic array with every switch on (18.002 mA, tests/test_core_tables.py). The load bench's figures come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit 5f60591.
+
+| Corner | Bits through dldo_core (mA) | Separate RC-extracted array (mA) | load_current, RC-extracted array (mA) |
+|---|---|---|---|
+| tt_1p20V_27C | 18.014 | 17.499 | 17.260 |
+| ss_1p08V_125C | 11.922 | 11.695 | 11.588 |
+| ff_1p32V_m40C | 27.666 | 26.467 | 25.922 |
+
+The replica table now holds four steps of one staircase per N (30 mV apart, from 30 mV under to 60 mV over the study's lock, no higher than VIN), in place of a grid from 0.50 V to VIN. Under its lowest step the model takes F_REG as zero and over its highest step as the highest step's, so it keeps the sign of every decision there. Its supply current is the running current less that of the stopped core at the same VREG, so it holds the shifter's VREG current too. The level table holds the same steps, with the replica's own edges on FREG in place of a driven inverter, and reads 4 to 15 % more delay. The boost ring runs 1.5 to 1.8 % slower in dldo_core than in its own bench (3.472, 5.594 and 2.293 ns against 3.420, 5.513 and 2.251 ns).
+
+Against the tables of commit c0788ac the model's locked VREG rose by 7 to 21 mV at every point. Lock at 5 mA now takes 8.2 to 14.1 us (was 6.8 to 11.3 us), the worst ripple outside the ss_1p08V_125C, N = 16 points is 15.5 mV at ff_1p32V_m40C, N = 8, no load (was 19.9 mV), and ss_1p08V_125C, N = 16 at no load locks in 42.4 us (was 11.6 us). The two misses at ss_1p08V_125C, N = 16 are the same as before.
+
+The tables cost 820 core-seconds in 148 s of wall time on 8 workers, 268 to 280 core-seconds for each corner's three staircases, its DC sweeps and its boost run. One staircase took 63 to 70 core-seconds, the DC sweeps 11 to 18 and the boost run 41 to 47, so one corner and N costs about 2.1 core-minutes against the 1.5 that the plan aimed at. The staircase's time step of a hundredth of the period reads F_REG 0.46 % low against a step of 15 ps (ss_1p08V_125C, N = 16), and the boost run's 20 ps step cost about half of its time.
