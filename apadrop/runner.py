@@ -19,7 +19,7 @@ FATAL = re.compile(
     r"^\s*(error\b|.*\berror:|.*\bError on line\b|.*\bsimulation\(s\) aborted\b"
     r"|.*\bTimestep too small\b|.*\bno such vector\b|.*\bcould not find a valid modelname\b"
     r"|.*\bunknown subckt\b|.*\bmeasure .* failed\b|.* failed!\s*$|.*\bis not a valid\b.*\bignored\b"
-    r"|.*\bunrecognized parameter\b|.*\bunknown model\b|.*\bcould not find\b)",
+    r"|.*\bunrecognized parameter\b|.*\bunknown model\b|.*\bcould not find\b|.*\bcannot open shared library\b)",
     re.IGNORECASE,
 )
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

@@ -43,7 +43,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - When LOCK rises, the boost ring can stop before the clock switch has let go of fboost, so the loop filter's clock stops while the bench still reads a lock.
      - major
      - The switch's select moves first and the ring stops only after the switch reports fref. On LOCK falling the ring starts before the select moves. A loop run with no filter step in the locked window is void.
-     - The handover run of tb/dldo_ctrl_tb.sv checks the hand-over order and 16 code steps per reference cycle in boost. The test that counts filter clocks at each of the 16 burst phases is a pending entry (plan:test:dldo_ctrl_handover).
+     - The handover run of tb/dldo_ctrl_tb.sv checks the hand-over order and 16 code steps per reference cycle in boost. The test that counts filter clocks at each of the 16 burst phases is a pending entry (plan:test:dldo_ctrl_handover). The loop bench (apadrop/loopbench.py) voids a run whose ports show no filter step in the locked window, a change of the switch code or of the dither's share of a cycle; tests/test_loopbench.py holds a void case.
    * - DR7
      - Temperature inversion makes ss at -40 C the slowest replica at high VREG and ff at 125 C the fastest at low VREG, so no fixed chain holds VREG inside 0.70 V to VIN - 0.1 V for N = 8 to 16.
      - blocking
@@ -63,17 +63,17 @@ A pending entry is a row of signoff/pending, which CI prints.
      - A loop run that never locks prints its simulated time as lock_us. With updn_swap the accumulator sits at 0 and the run stops at the rail after 64 cycles (6.4 us), and a hunting loop stops after 500 cycles (50 us). Both pass a limit of at most 50 us, so lock_time can't fail for a loop that never locks.
      - blocking
      - A run that ends without LOCK held over the whole locked window prints lock_us = 1000, far above the limit, whatever its simulated time.
-     - tests/test_loop.py (test_swapped_decisions_never_lock prints lock_us = 1000). The loop bench and updn_swap on spec:lock_time are pending.
+     - tests/test_loop.py (test_swapped_decisions_never_lock prints lock_us = 1000), tests/test_loopbench.py (a rail held 64 cycles, no LOCK within 500 cycles, a lock lost inside the window) and the updn_swap_lock_time fault on the loop bench.
    * - DR11
      - At no load only the replica and about one unit load VREG, so the output pole moves to about 1 us and one LSB is worth hundreds of mV at ff_1p32V_m40C, N = 8. The loop bench runs only at 5 mA, and iq assumes a lock, so no row sees this.
      - blocking
      - The loop model and the loop bench also run at no load for every corner and N, with the same lock, floor, headroom and ripple limits. I, P and, if needed, a small bleed current are chosen from them.
-     - runs/model/report.md and tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses) at every corner and N at no load. The no-load rows of the loop bench are pending.
+     - runs/model/report.md and tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses) at every corner and N at no load, and the loop bench's no-load rows (lock_noload, vreg_noload, headroom_noload, ripple_noload) in signoff/apadrop.toml (runs/loop/report.md).
    * - DR12
      - LOCK may rise with the code 2 LSB plus twice the kick away from lock. At 1/32 LSB per decision the loop needs at least 64 cycles to settle, yet the run stops after 32 locked cycles, and a detector window between 32 and 64 cycles can drop LOCK after the run has ended.
      - major
      - Each run continues for at least 256 reference cycles after LOCK and longer than the detector's window. LOCK must stay high throughout, and ripple, floor and headroom are taken over all of it.
-     - tests/test_loop.py (test_a_lock_lost_inside_the_window_is_not_a_lock). The loop bench is pending.
+     - tests/test_loop.py (test_a_lock_lost_inside_the_window_is_not_a_lock) and tests/test_loopbench.py (test_lock_lost_inside_the_window_is_no_lock at 383 and 385 cycles). The loop bench takes 384 cycles after LOCK (runs/loop/report.md).
    * - DR13
      - The decision reverses where the phase crosses zero, where the frequency error is largest, so a constant opposite step returns with an equal and opposite code error. Halving the burst at each reversal then swings the code by the same amount each time (40 LSB at ss_1p08V_125C, N = 16), and the kick removes under 1 LSB per reversal.
      - blocking
@@ -103,14 +103,14 @@ A pending entry is a row of signoff/pending, which CI prints.
      - A bench on dldo_core simulates the whole flat netlist, so tables of 4 to 6 points of 120 ns cost 2 to 6 core-minutes a run, and loop, step, iq and updn_swap reach about 205 to 260 core-minutes. An RC-extracted replica, about 11 times slower, would pass the 30-minute run limit. A d_cosim library built once would leave updn_swap's copy running the unpatched RTL.
      - blocking
      - dldo_core is extracted with parasitics "c", its tables come from one staircase transient of a few VREG steps near the lock point, the d_cosim library is built in each run from the tree's RTL, and one loop run is timed with `signoff sim` before the budget line is fixed.
-     - Pending entries for dldo_core and the loop bench. CI prints each check's time beside its budget line.
+     - dldo_core in signoff/apadrop.toml ("c"), apadrop/core.py and the loop bench, timed at ss_1p08V_125C, N = 16 with `signoff sim` (runs/loop/report.md). CI prints each check's time beside its budget line.
    * - DR19
      - At no load only the replica (about 25 uA, 150 uS) loads VREG at ff_1p32V_m40C, N = 8, so 1/32 LSB is about 15 mV and the output pole lies near 17 reference cycles. A rough model gave 89 to 400 mV for every I, P and C_OUT it tried. Printing the no-load run under the binding names would also make the 5 mA ripple row a no-load row.
      - blocking
      - An 8 kohm rppd bleeder from VREG to VSS in dldo_switch_array, 10 fraction bits, an integral step and a kick that scale with the code ((acc >> 11) OR 1 and (acc >> 9) OR 32 in 1/1024 LSB), burst pulses that scale with the code under 64 LSB, a mean at full precision and a drop window of 255. The no-load figures are rows of the project's own configuration with the binding rows' limits.
-     - runs/model/report.md (three attempts in its last section) and tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses). The no-load rows of the loop bench are pending.
+     - runs/model/report.md (three attempts in its last section), tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses) and the loop bench's no-load rows (runs/loop/report.md).
    * - DR20
      - LOCK may rise 0.25 to 2 LSB off. Removing that at 1/32 LSB a cycle took 40 to 101 equal decisions and gave 37 to 76 mV over the 256 cycles after LOCK, against 15 to 21 mV in the limit cycle. A short drop window loses LOCK, and a long one fails the ripple on the settling.
      - major
      - The ripple is taken over the last 128 of the 384 cycles after LOCK, and floor, headroom and LOCK over all of them. The drop window (255) is longer than the longest run of equal decisions after LOCK in the loop model, which prints the settling's peak to peak under its own name.
-     - tests/test_loop.py (test_a_two_lsb_error_at_lock_settles_inside_the_window at ff_1p32V_m40C, N = 8, and the longest-run limit in test_each_limit_just_inside_and_outside).
+     - tests/test_loop.py (test_a_two_lsb_error_at_lock_settles_inside_the_window at ff_1p32V_m40C, N = 8, and the longest-run limit in test_each_limit_just_inside_and_outside), and the loop bench, which prints settling_mv and settling_noload_mv.

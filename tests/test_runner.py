@@ -78,3 +78,14 @@ def test_missing_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(runner.RunError, match="PDK_ROOT"):
         runner.run_one(job("divider", ("middle_v",)), tmp_path / "runs")
+
+
+def test_a_library_that_does_not_load_voids_the_run():
+    with pytest.raises(runner.RunError, match="cannot open shared object"):
+        runner.check_log("Cannot open shared library /gone/dldo_ctrl.so: /gone/dldo_ctrl.so: cannot open shared object file\n")
+
+
+def test_a_processor_time_comes_back_with_each_run(tmp_path, need_ngspice):
+    result = runner.run_one(runner.Job("timed", DECKS / "divider.sp.j2", {"volts": 1.0}, measures=("middle_v",)), tmp_path)
+    print(f"{result.cpu_seconds:.3f} core-seconds")
+    assert result.cpu_seconds > 0

@@ -226,6 +226,21 @@ EN, TRIM and the switch code are driven at VIN, as the controller drives them. T
 
 The steps scale with the code because VREG moves less per LSB the more devices are on. At no load the lock code is under one LSB at ff, and a whole-LSB burst pulse there moves VREG by hundreds of mV.
 
+## Loop bench
+
+The loop bench (benches/loop.py, apadrop/loopbench.py) is a command bench on the extracted dldo_core, which signoff runs once for each corner and N. Each run measures the tables through the core's ports with apadrop/core.py, builds the controller RTL of its own tree into a d_cosim library with ngspice's vlnggen script, and runs two transients of 88.7 us, at 5 mA and at no load. The RTL drives behavioural elements made from the tables: the array as a current into VREG for each bit (a pwl() of VREG), the replica as a d_osc whose frequency follows the staircase, the shifter as a toggle flop late by its delay at the lock step, and the boost ring as a d_osc gated by BOOST_EN. VREG carries dldo_cout (the schematic's cap_cmim units at the corner's capacitor corner) and 100 pF. The load falls to zero under 50 mV, so it never pulls VREG under ground at start-up.
+
+| Printed figure | Meaning |
+|---|---|
+| lock_us, lock_noload_us | time from enable to the first LOCK rise that holds for the next 384 reference cycles; 1000 if there is none within 500 cycles, or if the code sat at a rail for 64 cycles first |
+| vreg_v, vreg_noload_v | lowest VREG over those 384 cycles |
+| headroom_v, headroom_noload_v | VIN less the highest VREG over them |
+| ripple_mv, ripple_noload_mv | VREG peak to peak over their last 128 cycles |
+| settling_mv, settling_noload_mv | VREG peak to peak over all 384 cycles |
+| vreg_mean_v, vreg_mean_noload_v | mean VREG over the last 128 cycles |
+
+A run whose ports show no filter step in the locked window (no new switch code and no change in the dither's share of a cycle) is void, and the bench exits with an error. The library lists its ports in its own order (Verilator puts the single bits first) and each vector MSB first, so the bench reads the order from the library's port lists. tests/test_loopbench.py sends a known code through d_cosim and reads it back unreversed. d_cosim's output delay is set to 1 ps: with its default of 1 ns the switch code stopped following the RTL when inputs came closer together than that, and the loop hung at ff_1p32V_m40C, N = 16 at no load.
+
 ## Loop controller
 
 | Port | Direction | Meaning |
