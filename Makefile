@@ -12,7 +12,7 @@ CELLS := dldo_switch_array sram8t_cell dldo_replica dldo_level_up dldo_boost_osc
 draw = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $< $(1) -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: views size layout test unit signoff signoff-ctrl after-signoff guard-ring pending clean
+.PHONY: views size layout test unit signoff signoff-ctrl after-signoff guard-ring pending characterise clean
 
 views: size layout
 
@@ -67,6 +67,11 @@ after-signoff:
 
 pending:
 	@cat signoff/pending
+
+# Long runs outside CI, each writing under runs/
+characterise: layout
+	$(PYTHON) benches/loop_transistor.py
+	signoff sim signoff/apadrop.toml loop --schematic
 
 test: views unit icarus signoff signoff-ctrl after-signoff
 

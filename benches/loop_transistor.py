@@ -14,19 +14,23 @@ sys.path.insert(0, str(ROOT))
 from apadrop import core, loopbench, runner, tables, window  # noqa: E402
 
 OUT = ROOT / "runs" / "loop" / "transistor.csv"
-RESET = "            acc           <= {W{1'b0}};"
+DECLARATION = "    reg  [W-1:0] acc;"
 
 
 def preset_library(folder, code_units, say):
-    """The controller with its accumulator reset to code_units, built from a copy of this tree's RTL."""
+    """The controller with its accumulator starting at code_units, built from a copy of this tree's RTL.
+
+    The copy gives the accumulator an initial value. Its reset is already high at time zero and so has no edge,
+    which leaves the initial value in place until the loop filter first steps.
+    """
     source = Path(folder) / "rtl_preset"
     source.mkdir(parents=True, exist_ok=True)
     for name in loopbench.RTL:
         shutil.copy(ROOT / "rtl" / name, source / name)
     text = (source / "dldo_ctrl.v").read_text()
-    if text.count(RESET) != 1:
-        raise loopbench.BenchError("rtl/dldo_ctrl.v has no single reset of acc to preset")
-    (source / "dldo_ctrl.v").write_text(text.replace(RESET, f"            acc           <= {loopbench.CODE_BITS + 10}'d{code_units};"))
+    if text.count(DECLARATION) != 1:
+        raise loopbench.BenchError("rtl/dldo_ctrl.v has no single declaration of acc to preset")
+    (source / "dldo_ctrl.v").write_text(text.replace(DECLARATION, f"    reg  [W-1:0] acc = {loopbench.CODE_BITS + 10}'d{code_units};"))
     return loopbench.build_library(Path(folder) / "controller", source, say)
 
 
@@ -105,7 +109,7 @@ def main():
         lines.append(f"{(t - enable) * 1e6:.2f},{vt:.4f},{ct:.2f},{vc:.4f},{cc:.2f}")
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text("\n".join(lines) + "\n")
-    late = [k for k, t in enumerate(times) if t - enable >= arguments.us / 2]
+    late = [k for k, t in enumerate(times) if (t - enable) * 1e6 >= arguments.us / 2]
     for name, rows in (("table-driven", table_rows), ("transistor-level", core_rows)):
         vregs = [rows[k][0] for k in late]
         codes = [rows[k][1] for k in late]

@@ -63,7 +63,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - A loop run that never locks prints its simulated time as lock_us. With updn_swap the accumulator sits at 0 and the run stops at the rail after 64 cycles (6.4 us), and a hunting loop stops after 500 cycles (50 us). Both pass a limit of at most 50 us, so lock_time can't fail for a loop that never locks.
      - blocking
      - A run that ends without LOCK held over the whole locked window prints lock_us = 1000, far above the limit, whatever its simulated time.
-     - tests/test_loop.py (test_swapped_decisions_never_lock prints lock_us = 1000), tests/test_loopbench.py (a rail held 64 cycles, no LOCK within 500 cycles, a lock lost inside the window) and the updn_swap_lock_time fault on the loop bench.
+     - tests/test_loop.py (test_swapped_decisions_never_lock prints lock_us = 1000), tests/test_loopbench.py (a rail held 64 cycles, no LOCK within 500 cycles, a lock lost inside the window). The updn_swap_lock_time fault reads lock_us = 1000 at all nine points, but signoff counts no catch while lock_time misses at ss_1p08V_125C, N = 16, so it is a pending entry (apadrop:faults:updn_swap_lock_time).
    * - DR11
      - At no load only the replica and about one unit load VREG, so the output pole moves to about 1 us and one LSB is worth hundreds of mV at ff_1p32V_m40C, N = 8. The loop bench runs only at 5 mA, and iq assumes a lock, so no row sees this.
      - blocking

@@ -241,6 +241,17 @@ The loop bench (benches/loop.py, apadrop/loopbench.py) is a command bench on the
 
 A run whose ports show no filter step in the locked window (no new switch code and no change in the dither's share of a cycle) is void, and the bench exits with an error. The library lists its ports in its own order (Verilator puts the single bits first) and each vector MSB first, so the bench reads the order from the library's port lists. tests/test_loopbench.py sends a known code through d_cosim and reads it back unreversed. d_cosim's output delay is set to 1 ps: with its default of 1 ns the switch code stopped following the RTL when inputs came closer together than that, and the loop hung at ff_1p32V_m40C, N = 16 at no load.
 
+The clean-clone CI run of commit 8493f2e gave these figures (runs/loop/report.md has every point, the rows before extraction and the run at transistor level):
+
+| Row | 5 mA, worst of eight points | No load, worst of eight points | ss_1p08V_125C, N = 16 |
+|---|---|---|---|
+| lock (us, at most 50) | 14.4 | 22.1 | 1000 at 5 mA (code at full scale), 16.4 at no load |
+| lowest VREG (V, at least 0.70) | 0.786 | 0.758 | 1.066 at no load |
+| headroom (V, at least 0.10) | 0.127 | 0.126 | 0.013 at no load |
+| ripple (mV, at most 30) | 11.6 | 15.6 | 0.9 at no load |
+
+ss_1p08V_125C, N = 16 is the window miss of the replica, which signoff/pending lists. One run costs about 1.8 core-minutes, most of it the tables. `make characterise` runs the loop at transistor level (benches/loop_transistor.py, about 15 core-minutes) and the bench on the schematic.
+
 ## Loop controller
 
 | Port | Direction | Meaning |
