@@ -36,9 +36,10 @@ Run the tests and the sign-off:
 | `apadrop size SPEC --window` | also chooses M, draws and extracts the replica, measures its F_REG against VREG at every TRIM code and point of the spec file, and refines each lock point by runs of the replica until F_REG is within 1 % of N x F_REF, and writes the TRIM table and the report under runs/window/ (about 26 minutes with `--workers 7` on 8 cores; `--schematic` runs it on the schematic); it exits with 1 when a lock point misses the window |
 | `apadrop tables SPEC` | measures the loop model's plant tables through the ports of the extracted dldo_core (build/extracted/dldo_core.spice, or `--netlist PATH`) at the three corners of signoff/apadrop.limits.toml and writes runs/model/tables/ (820 core-seconds in 148 s with `--workers 8`, runs/model/report.md); `--extract` runs `make layout` and `signoff extract` first |
 | `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables with the controller model, writes runs/model/report.md and the RTL's parameters in rtl/dldo_ctrl_loop.vh (2.2 s of processor time at commit eb89dc5); it exits with 1 when a point misses |
-| `make layout` | draws build/gds/dldo_switch_array.gds from the layout parameters with KLayout |
+| `make layout` | draws every cell's GDS under build/gds/ with KLayout, dldo_core last from the other four |
 | `make guard-ring` | runs the guard-ring rule script on the array's GDS |
 | `make signoff` | runs the sign-off configuration signoff/apadrop.toml |
+| `make characterise` | runs the long forms outside CI: the loop at transistor level (benches/loop_transistor.py, which writes runs/loop/transistor.csv) and the loop bench on the schematic |
 
 The spec file (specs/sg13g2_dldo.toml) holds the kit, the VIN range, F_REF, the N values, the load conditions and the array's sizing targets. A missing file, an unknown key, a wrong type or a value out of range stops `apadrop` with a message that names the key, and nothing is written.
 
