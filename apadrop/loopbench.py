@@ -278,9 +278,12 @@ def run_bench(root=".", say=print):
         raise BenchError(f"corner {name} is not in {tables.LIMITS}")
     corner = corners[name]
     try:
-        n = int(float(environment["SIGNOFF_N"]))
+        value = float(environment["SIGNOFF_N"])
     except ValueError:
-        raise BenchError(f"SIGNOFF_N is {environment['SIGNOFF_N']!r}, not a whole number") from None
+        value = math.nan
+    if not value.is_integer():
+        raise BenchError(f"SIGNOFF_N is {environment['SIGNOFF_N']!r}, not a whole number")
+    n = int(value)
     folder = Path(environment["SIGNOFF_DIR"])
 
     # Measure the tables through dldo_core's ports

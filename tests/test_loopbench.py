@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from apadrop import core, loop, loopbench, runner, spec
+from apadrop import core, loop, loopbench, runner, spec, tables
 from conftest import CASES, ROOT, SPEC
 
 LOOP_CASES = CASES / "loop"
@@ -197,3 +197,32 @@ def test_bench_agrees_with_the_loop_model_at_tt_n12():
     print(f"tt_1p20V_27C, N = 12, 5 mA: bench lock {lock_us:.2f} us and VREG {vreg:.4f} V, model {model.lock_us:.2f} us and {model.vreg:.4f} V")
     assert lock_us == pytest.approx(model.lock_us, rel=0.15)
     assert vreg == pytest.approx(model.vreg, abs=0.010)
+
+
+# Bench inputs
+def test_a_run_outside_signoff_stops_with_a_message(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_N", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(loopbench.BenchError, match="signoff did not set SIGNOFF_CORNER, SIGNOFF_N"):
+        loopbench.run_bench(ROOT)
+
+
+@pytest.mark.parametrize("corner, n, message", [("nokit_1p20V_27C", "12", "corner nokit_1p20V_27C is not in"),
+                                                ("tt_1p20V_27C", "twelve", "SIGNOFF_N is 'twelve'"),
+                                                ("tt_1p20V_27C", "12.5", "SIGNOFF_N is '12.5'")])
+def test_a_garbled_corner_or_n_stops_the_bench(monkeypatch, tmp_path, corner, n, message):
+    environment = {"SIGNOFF_CORNER": corner, "SIGNOFF_N": n, "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(loopbench.BenchError, match=message):
+        loopbench.run_bench(ROOT)
+
+
+def test_a_missing_netlist_stops_the_bench(monkeypatch, tmp_path):
+    environment = {"SIGNOFF_CORNER": "tt_1p20V_27C", "SIGNOFF_N": "12", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(tables.TableError, match="netlist.spice is missing"):
+        loopbench.run_bench(ROOT)

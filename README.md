@@ -10,6 +10,7 @@ apadrop sizes, draws and signs off a frequency-referenced digital LDO (FR-DLDO) 
 | dldo_level_up | F_REG level shifter from VREG to VIN with the divide-by-2 prescaler | drawn, drc, lvs and pex in signoff; edge, static-current and start rows met, the current at 160 MHz over its budget line (signoff/pending) |
 | dldo_boost_osc | boost ring of 16 delay cells with a NAND enable, from VIN | drawn, drc, lvs and pex in signoff; period, start, stop, stopped level and stopped current rows met at the three corners |
 | dldo_cout | output capacitor, a cap_cmim array between VREG and VSS | drawn, drc, lvs, pex and output_cap in signoff |
+| dldo_core | analog core: the array, the replica, the shifter and the boost ring joined in metal, the cell that the loop bench runs on | drawn, drc, lvs and pex in signoff; the loop bench's rows met at eight of nine points, ss_1p08V_125C, N = 16 in signoff/pending |
 | dldo_ctrl | loop controller RTL: divider, bang-bang PFD, loop filter, sigma-delta, boost and lock detector, clock switch | function group signed off in signoff/dldo_ctrl.toml, the rest in signoff/pending |
 
 The other cells of the plan are listed in signoff/pending until they exist.
