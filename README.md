@@ -188,7 +188,7 @@ dldo_core places dldo_switch_array, dldo_replica, dldo_level_up and dldo_boost_o
 
 The shifter, the replica and the array (turned by 270 degrees) are stacked from the bottom, and the boost ring stands beside the array, turned by 90 degrees. A VSS bus in Metal1 and Metal2 runs between the replica and the array. The switch code, TRIM, EN, FREG and VSS leave at the left edge, FDIV at the bottom edge, and BOOST_EN and FBOOST at the right edge. The bleeder lies outside the array's substrate ring, so dldo_core draws a p-tap strip on VSS beside and under it. EN and TRIM drive gates of the replica only, so a VIN-level driver, as the controller is, does no harm.
 
-VIN and VREG reach their pins on TopMetal1 straps that cover the array's Metal5 plates through 540 TopVia1 cuts each. The straps carry the load current, so each must stay within 0.5 ohm. The generator counts the TopMetal1 squares from the middle of the plate to the pin at the kit's high-end sheet resistance (21 mohm per square), leaving out the cuts and the plate's own Metal5 in parallel, and stops when a net is over the limit. tests/test_core_straps.py measures the straps again on the built GDS and holds a drawn case by hand. The replica, the shifter and the boost ring draw microamps and take their supplies in lower metals from the same straps.
+VIN and VREG reach their pins on TopMetal1 straps that cover the array's Metal5 plates through 540 TopVia1 cuts each. The straps carry the load current, so each must stay within 0.5 ohm. The generator counts the TopMetal1 squares from the middle of the plate to the pin at the kit's high-end sheet resistance (21 mohm per square), leaving out the cuts and the plate's own Metal5 in parallel, and stops when a net is over the limit. tests/test_core_straps.py measures the straps again on the built GDS and compares a drawn strap with a hand calculation written in the test. The replica, the shifter and the boost ring draw microamps and take their supplies in lower metals from the same straps.
 
 | Figure | Value | Run |
 |---|---|---|
