@@ -174,12 +174,11 @@ class Dither:
         self.pattern.append("1" if self.swd else "0")
 
 
-def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, swapped=False, start=None, trace=None, error_at_lock=0):
+def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, start=None, trace=None):
     """Step one point from enable until LOCK has held for LOCKED_CYCLES, or the run rules end it.
 
-    swapped inverts every decision of the PFD, as the updn_swap fault does. start = (acc, vreg) begins
-    from that code and VREG instead of zero. trace, a list, gets (cycle, acc, VREG, LOCK) of every cycle.
-    error_at_lock moves the code by that many units in the cycle LOCK rises.
+    start = (acc, vreg) begins from that code and VREG instead of zero. trace, a list, gets
+    (cycle, acc, VREG, LOCK) of every cycle.
     """
     ctrl = controller.Controller(n, settings, ring_ns=ring_ns)
     result = Result(corner, n, load_ma, trim, NO_LOCK_US)
@@ -189,7 +188,7 @@ def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, swapped=Fal
         vreg = start[1]
     for number in range(MAX_CYCLES + LOCKED_CYCLES):
         before = ctrl.code
-        ctrl.edge(ctrl.dn if swapped else None)
+        ctrl.edge()
         code = ctrl.code
 
         # the reference step lands on the fref fall, a burst within the first pulses
@@ -210,7 +209,6 @@ def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, swapped=Fal
             if ctrl.lock:
                 locked_at = number
                 result.lock_code = code / ctrl.lsb
-                ctrl.acc = ctrl.code = min(max(ctrl.acc + error_at_lock, 0), ctrl.full)
             elif rail >= RAIL_CYCLES or number >= MAX_CYCLES:
                 result.problems.append("no LOCK" + (" (the code sat at a rail)" if rail >= RAIL_CYCLES else ""))
                 return result

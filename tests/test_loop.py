@@ -19,6 +19,32 @@ WHOLE = controller.Settings(integral=1024, integral_shift=20, kick=0, kick_shift
 WINDOW_MISSES = {("ss_1p08V_125C", 16, 5.0), ("ss_1p08V_125C", 16, 0.0)}
 
 
+class Swapped(controller.Controller):
+    """The controller with UP and DN swapped at the PFD, as the updn_swap fault swaps them in the RTL"""
+
+    def edge(self, up=None):
+        super().edge(self.dn if up is None else not controller.decision(up))
+
+
+class MovedAtLock(controller.Controller):
+    """The controller with its code moved by a set number of units once, at the first fref edge after LOCK rises"""
+
+    error = 0
+
+    def __init__(self, *arguments, **settings):
+        super().__init__(*arguments, **settings)
+        self.move_due = None
+
+    def edge(self, up=None):
+        if self.move_due:
+            self.acc = self.code = min(max(self.acc + self.error, 0), self.full)
+            self.move_due = False
+        was_locked = self.lock
+        super().edge(up)
+        if self.lock and not was_locked and self.move_due is None:
+            self.move_due = True
+
+
 class Idle:
     """A dither that never switches"""
 
@@ -113,10 +139,20 @@ def test_the_loop_locks_on_a_made_up_plant():
     assert 0.6 < result.vreg_min <= result.vreg_max < 0.8
 
 
-def test_swapped_decisions_never_lock():
+def test_the_swapped_controller_inverts_each_decision():
+    # The same decisions go in, the opposite directions come out
+    plain, swapped = controller.Controller(8, SETTINGS), Swapped(8, SETTINGS)
+    for up in (True, False, False, True):
+        plain.edge(up)
+        swapped.edge(not up)
+        assert (plain.code, plain.acc, plain.lock) == (swapped.code, swapped.acc, swapped.lock)
+
+
+def test_swapped_decisions_never_lock(monkeypatch):
     # DR10: a plant with UP and DN swapped
     plant = loop.Plant(array_table(), replica_table(), 3, 150.0, 5.0)
-    result = loop.run(plant, 8, SETTINGS, 3.0, swapped=True)
+    monkeypatch.setattr(loop.controller, "Controller", Swapped)
+    result = loop.run(plant, 8, SETTINGS, 3.0)
     print(result)
     assert result.lock_us == loop.NO_LOCK_US
     assert result.problems
@@ -306,11 +342,21 @@ def test_whole_lsb_steps_limit_cycle_and_the_fraction_bits_do_not():
     assert fine.ripple_mv <= 20.0
 
 
-def test_a_two_lsb_error_at_lock_settles_inside_the_window():
+def test_a_two_lsb_error_at_lock_settles_inside_the_window(monkeypatch):
     # DR20: LOCK stays high, and the ripple after the settling allowance stays under 20 mV
     plant, ring_ns = corner_plant("ff_1p32V_m40C", 12)
+    plain = []
+    loop.run(plant, 8, SETTINGS, ring_ns, trace=plain)
+    locked = next(number for number, _, _, lock in plain if lock)
+    monkeypatch.setattr(loop.controller, "Controller", MovedAtLock)
     for error in (2, -2):
-        result = loop.run(plant, 8, SETTINGS, ring_ns, error_at_lock=error * 1024)
+        monkeypatch.setattr(MovedAtLock, "error", error * 1024)
+        trace = []
+        result = loop.run(plant, 8, SETTINGS, ring_ns, trace=trace)
+
+        # The code moves in the cycle after LOCK rises; the steps themselves differ by a few units with the code
+        assert trace[:locked + 1] == plain[:locked + 1]
+        assert trace[locked + 1][1] - plain[locked + 1][1] == pytest.approx(error * 1024, abs=16)
         print(f"error {error:+d} LSB at LOCK: settling {result.settling_mv:.1f} mV, ripple {result.ripple_mv:.1f} mV, "
               f"longest run {result.longest_run}")
         assert result.lock_us < loop.NO_LOCK_US and not result.problems
