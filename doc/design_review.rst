@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The regulator's plan was checked against its requirements before the first cell was drawn. This table keeps each finding in the project's terms, with the case that fails, its severity, the fix taken, and the test, run or pending entry that covers it. DR1 to DR9 come from the first reading of the plan. DR10 to DR14 are cases found later by reading the plan and the specification; none of them was simulated, because every part they concern is still unbuilt. DR15 to DR17 were found by the first window study and at the review of the replica. DR18 to DR20 came from a reading of the plan's analog core and table-driven loop bench, with a rough discrete loop model and short ngspice runs.
+The regulator's plan was checked against its requirements before the first cell was drawn. This table keeps each finding in the project's terms, with the case that fails, its severity, the fix taken, and the test, run or pending entry that covers it. DR1 to DR9 come from the first reading of the plan. DR10 to DR14 are cases found later by reading the plan and the specification, before the parts they concern were built, so none of them was simulated when it was found. DR15 to DR17 were found by the first window study and at the review of the replica. DR18 to DR20 came from a reading of the plan's analog core and table-driven loop bench, with a rough discrete loop model and short ngspice runs. DR21 to DR26 came from a reading of the plan's third drawing of the replica, the quiescent budget and the controller's timing, with a trial synthesis and one ngspice operating point.
 
 A pending entry is a row of signoff/pending, which CI prints.
 
@@ -47,13 +47,13 @@ A pending entry is a row of signoff/pending, which CI prints.
    * - DR7
      - Temperature inversion makes ss at -40 C the slowest replica at high VREG and ff at 125 C the fastest at low VREG, so no fixed chain holds VREG inside 0.70 V to VIN - 0.1 V for N = 8 to 16.
      - blocking
-     - The replica's period stages are selected by TRIM from a table of process and N, chosen per die at test. The crossing list holds the two hard points.
-     - The window study (`apadrop size --window`, report in runs/window/report.md) with its TRIM table, and tests/test_window.py, where one TRIM setting whose f(VREG) curve can't place N = 8 and N = 16 inside the window fails the study with the two curves given in either order. Every point that the study could not close stands in signoff/pending.
+     - The replica's period stages are selected by TRIM from a table of process and N, chosen per die at test. The plan's crossing list names the two hard points, ss, -40 C, VIN 1.08 V at N = 16 and ff, 125 C, VIN 1.08 V at N = 8.
+     - The window study (`apadrop size --window`, report in runs/window/report.md) measures the replica at both hard points with its TRIM table, and tests/test_window.py fails the study when one TRIM setting whose f(VREG) curve can't place N = 8 and N = 16 inside the window is given with another curve in either order. Every point that the study could not close stands in signoff/pending, ss_1p08V_m40C at N = 16 among them. No loop run at a crossing exists yet, which the pending entry plan:crossings states with its reason.
    * - DR8
      - In a symmetric ring the read margin is about 43 % at every lock point, with or without two trim stages, so replica_short could never fail.
      - blocking
      - The ring's read and precharge phases take different paths. M margin stages delay only the edge that ends the read phase, each at least 3 % of the period.
-     - dldo_replica is drawn with separate read and precharge paths. tests/test_replica.py simulates the chain with two margin stages removed at ss_1p08V_125C, N = 16 and expects the margin under 10 % while the full chain keeps 12 % or more. It misses today (29.2 % left), because the table's TRIM 2 lies in the TRIM fault that signoff/pending lists as plan:replica:trim_reset, so the case is a listed miss. read_margin_mc and replica_short stay pending until the test array exists.
+     - dldo_replica is drawn with separate read and precharge paths. tests/test_replica.py simulates the schematic chain at ss_1p08V_125C, N = 16, TRIM 0 with all three margin stages and with two removed, and expects the margin under 10 % without the two while the full chain keeps 12 % or more. It misses, so the case is the listed miss plan:test:replica_short_margin: the full chain keeps 26.7 % at 0.873 V, and without two stages the ring locks again 88 mV lower, at 0.785 V, where the stage left and the ring gate take a larger share of the period and 15.3 % remains (`pytest tests/test_replica.py -k two_margin` at commit 4f387cc). read_margin_mc and replica_short stay pending until the test array exists.
    * - DR9
      - Halving the MSB by finger width would take a 0.25 um finger under the model's 0.15 um minimum, and the VIN and VREG wiring may take only 1.4 to 3.5 ohm at 10 mA.
      - minor
@@ -114,3 +114,33 @@ A pending entry is a row of signoff/pending, which CI prints.
      - major
      - The ripple is taken over the last 128 of the 384 cycles after LOCK, and floor, headroom and LOCK over all of them. The drop window (255) is longer than the longest run of equal decisions after LOCK in the loop model, which prints the settling's peak to peak under its own name.
      - tests/test_loop.py (test_a_two_lsb_error_at_lock_settles_inside_the_window at ff_1p32V_m40C, N = 8, and the longest-run limit in test_each_limit_just_inside_and_outside), and the loop bench, which prints settling_mv and settling_noload_mv.
+   * - DR21
+     - At ss, N = 16 the replica's fastest code reaches 160 MHz only above about 1.0 V, because its precharge phase holds the falling margin chain, two ring gates and four TRIM muxes in series (4.6 of 7.8 ns at ss, -40 C, 0.96 V). ss_1p08V_125C, N = 16 then sits at full scale at 5 mA, so four binding rows and the updn_swap catch on lock_time stay open.
+     - blocking
+     - A third drawing of the replica: the margin stages are reset at once on FREG falling, TRIM picks one tap of the period line through a one-hot select, the fixed margin stages are short-channel stacks that track the ring over temperature, and a buffer inside the replica drives FREG into the level shifter, with the window study run on the shifter's load.
+     - Not drawn yet. The misses stand in signoff/pending (plan:window:ss_1p08V_125C:n16, plan:window:ss_1p08V_m40C:n16, plan:window:shifter_load, apadrop:spec:lock_time and the rows that follow it, apadrop:faults:updn_swap_lock_time), and the drawing itself as plan:replica:third_drawing.
+   * - DR22
+     - With period taps alone, the margin's share at a TRIM above 0 falls by the ratio of the TRIM 0 period to the whole period, 0.62 at ff_1p32V_m40C, N = 8 today. A faster TRIM 0 needs more taps, and the margin would fall to 6.3 to 8.6 % at ff, N = 8.
+     - blocking
+     - The one-hot select also picks a tap of a margin extension in the read phase, so the margin keeps its share at every TRIM. replica_short removes two of the fixed margin stages.
+     - Not drawn yet (plan:replica:third_drawing). The window study's margins at ff_1p32V_m40C and ff_1p08V_125C, N = 8 and replica_short at every TRIM follow the drawing (plan:fault:replica_short).
+   * - DR23
+     - At slow_1p08V_125C with a 2.0 ns clock, the sigma-delta's 10-bit carry on freg misses by 0.77 ns and the burst step from burst_up to the accumulator on fboost by 5.26 ns, and a bare 10-bit saturating counter still misses by about 0.5 ns (trial synthesis with ideal clocks and no wires).
+     - blocking
+     - The sigma-delta is pipelined in two halves with a registered carry. In boost the code steps on every other ring edge, with a multicycle of 2 that the SDC states and a bench proves, so a burst holds at most about 7 steps per reference cycle at ss, and the loop model runs again with that cap.
+     - Not built yet (plan:ctrl:timing_redesign). signoff's slack check at three corners (dldo_ctrl:slack), the controller bench and the loop model and bench follow it.
+   * - DR24
+     - A 4-to-16 decoder and 16 tap gates in the replica add about 100 devices to its 313, about 32 % more time in every replica simulation, and sram_mc and replica_short would take CI to about 215 of 200 core-minutes.
+     - major
+     - dldo_ctrl decodes TRIM[3:0] and drives the one-hot select SEL[15:0]. The replica holds only the tap gates, and one sram_mc sample is timed on the new netlist before its budget line is fixed.
+     - Not built yet (plan:replica:third_drawing and plan:ctrl:trim_decoder). The replica's device count in the pex netlist and CI's budget lines follow it.
+   * - DR25
+     - A switched bleeder is 10.8 LSB at ss_1p08V_125C and 1.6 LSB at ff_1p32V_m40C, N = 8. With an integral step of the code over 2048, a toggle near code 24 at ss takes about 1,224 equal decisions to absorb, past the 255-cycle drop window, so thresholds low enough for ff drop LOCK at ss, and a hysteresis under 10.8 LSB toggles without end.
+     - major
+     - The bleeder stays on, unless a feed-forward step of the accumulator by the bleeder's code at each toggle, with the run counter cleared, closes in the loop model with a slow load ramp across both thresholds at ss and ff. Otherwise the stretch efficiency row is printed as unmet.
+     - The iq bench is a pending entry (plan:bench:iq). The loop model's efficiency by equation (1) (runs/model/report.md) gives the figure with the bleeder always on.
+   * - DR26
+     - A TRIM 0 period at about 0.68 of today's raises the highest F_REG (ff_1p32V_m40C, VREG at VIN) from about 650 MHz to 850 MHz or more, past what the level shifter was drawn for, and FDIV's shortest period toward 2.35 ns.
+     - major
+     - The shifter and its prescaler pass every edge at the new highest F_REG with FDIV's period at 2.0 ns or more, or the prescaler divides by 4.
+     - Not measured yet (plan:level_up:highest_freg). The level_up rows at VREG = VIN are to run on the third drawing's highest frequency.
