@@ -42,3 +42,16 @@ CTRL_TRACE_TB := tb/dldo_ctrl_trace_tb.sv
 # Compare the loop model's controller with the RTL, cycle by cycle
 ctrl-model: $(CTRL_TRACE_TB) $(CTRL_RTL) $(CTRL_LOOP)
 	$(PYTHON) -m pytest tests/test_controller_model.py
+
+CTRL_TRIAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: ctrl-trial-synth
+
+# Map the RTL onto the typical sg13g2_stdcell library for a cell count; the block's own flow is separate
+# ABC can hang with a long TMPDIR, so it gets /tmp.
+ctrl-trial-synth: $(CTRL_RTL) $(CTRL_LOOP)
+	mkdir -p build/trial_synth
+	TMPDIR=/tmp yosys -q -l build/trial_synth/yosys.log -p "read_verilog -sv -Irtl $(CTRL_RTL); \
+	  synth -flatten -top dldo_ctrl; dfflibmap -liberty $(CTRL_TRIAL_LIB); abc -liberty $(CTRL_TRIAL_LIB); \
+	  opt_clean; delete t:\$$scopeinfo; tee -q -o build/trial_synth/stat.txt stat -liberty $(CTRL_TRIAL_LIB)"
+	@grep -E "cells$$|Chip area" build/trial_synth/stat.txt
