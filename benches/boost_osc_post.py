@@ -110,11 +110,20 @@ def figures(time, enable, clock, supply, current):
     }
 
 
+def run_folder():
+    # Take the run folder from signoff, not the current folder
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    if not os.path.isdir(folder):
+        raise WaveError(f"SIGNOFF_DIR is {folder!r}, which is not a folder")
+    return folder
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, WAVES)
-    print(f"boost_osc_post: reading {path}")
     try:
+        path = os.path.join(run_folder(), WAVES)
+        print(f"boost_osc_post: reading {path}")
         values = figures(*read_waves(path))
     except WaveError as error:
         print(f"boost_osc_post: {error}", file=sys.stderr)

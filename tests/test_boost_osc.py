@@ -199,3 +199,33 @@ def test_dead_ring_fails(tmp_path):
     write(tmp_path, waves([pulse(k, first=1e6, stop=None) for k in range(PULSES)]))
     result, figures = run_post(tmp_path)
     assert result.returncode != 0 and not figures
+
+
+# Run folder from signoff
+
+def run_without_folder(tmp_path, folder):
+    # Run from a folder that holds good waves, so a fall-back to the current folder would pass
+    write(tmp_path, waves([pulse(k) for k in range(PULSES)]))
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = folder
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=tmp_path)
+    print(f"SIGNOFF_DIR {folder!r}: exit {result.returncode}, {result.stderr.strip()}")
+    return result
+
+
+@pytest.mark.parametrize("folder", [None, ""], ids=["unset", "empty"])
+def test_unset_folder_fails(tmp_path, folder):
+    result = run_without_folder(tmp_path, folder)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert result.stderr.startswith("boost_osc_post: SIGNOFF_DIR is not set")
+
+
+@pytest.mark.parametrize("kind", ["file", "missing"])
+def test_folder_that_is_not_a_folder_fails(tmp_path, kind):
+    path = tmp_path / "boost_wave.txt" if kind == "file" else tmp_path / "nofolder"
+    result = run_without_folder(tmp_path, str(path))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert result.stderr.startswith(f"boost_osc_post: SIGNOFF_DIR is {str(path)!r}, which is not a folder")
