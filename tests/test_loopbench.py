@@ -69,6 +69,42 @@ def test_a_rail_held_64_cycles_stops_the_run(rail, held):
     assert (figures.lock_us < 1000) == held
 
 
+def rail_dither(data, cycles, samples):
+    """Set SWD over the first cycles: high at the given samples of each cycle (0 to 9), low elsewhere."""
+    for k in range(cycles * 10):
+        data["dither"][k] = 1.0 if k % 10 in samples else 0.0
+    return data
+
+
+@pytest.mark.parametrize("rail, held", [(63, True), (64, False)])
+def test_code_0_with_the_dither_off_for_64_cycles_stops_the_run(rail, held):
+    data = rail_dither(trace(lock_cycle=120, rail_cycles=rail, rail_code=0), rail, ())
+    figures = loopbench.analyse(data, VIN)
+    print(figures.lock_us, figures.notes)
+    assert (figures.lock_us < 1000) == held
+    if held:
+        assert figures.lock_us == pytest.approx(12.0, abs=0.02)
+    else:
+        assert figures.notes == ["the code sat at a rail for 64 cycles from cycle 0"]
+
+
+def test_code_0_with_the_dither_on_is_no_rail():
+    data = rail_dither(trace(lock_cycle=120, rail_cycles=64, rail_code=0), 64, range(10))
+    figures = loopbench.analyse(data, VIN)
+    print(figures.lock_us, figures.notes)
+    assert figures.lock_us == pytest.approx(12.0, abs=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="the rail rule reads SWD at one sample a cycle, the last before the cycle ends: code 0 for 64 cycles "
+                   "with SWD high over samples 4 and 5 of every cycle (a 20 % share) stopped the run as a rail, lock_us = 1000 "
+                   "against 12 us, although the accumulator holds a fraction")
+def test_code_0_with_the_dither_pulsing_is_no_rail():
+    data = rail_dither(trace(lock_cycle=120, rail_cycles=64, rail_code=0), 64, (4, 5))
+    figures = loopbench.analyse(data, VIN)
+    print(figures.lock_us, figures.notes)
+    assert figures.lock_us == pytest.approx(12.0, abs=0.02)
+
+
 def test_a_run_that_ends_inside_the_window_is_no_lock():
     figures = loopbench.analyse(trace(lock_cycle=100, cycles=100 + 380), VIN)
     print(figures.notes)
