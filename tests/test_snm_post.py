@@ -52,6 +52,16 @@ def test_lesser_lobe(tmp_path, name):
     assert snm_of(tmp_path, name) == pytest.approx(295.0, abs=0.01)
 
 
+def test_ten_points_pass(tmp_path):
+    # Both curves hold 0.7 V up to 0.30 V and fall straight to 0 at 0.40 V. On the diagonal q - qb = c the
+    # square's side is c + 0.7 while both corners lie on the flat parts, up to c = -0.4, and -0.75 c once both
+    # lie on the falls, so either lobe's largest side is 0.300 V at c = -0.4.
+    c = -0.4
+    side = c + 0.7
+    assert side == pytest.approx(-0.75 * c)
+    assert snm_of(tmp_path, "points_10.txt") == pytest.approx(side * 1e3, abs=0.01)
+
+
 # Inputs that must stop the run
 
 @pytest.mark.parametrize("name", [None, "garbled.txt", "empty.txt"], ids=["missing", "garbled", "empty"])
@@ -60,6 +70,21 @@ def test_bad_input_fails(tmp_path, name):
     assert result.returncode != 0
     assert figures == []
     assert result.stderr.startswith("snm_post: ")
+
+
+# points_9.txt is points_10.txt without its 0.25 V row
+@pytest.mark.parametrize("name, message", [
+    ("points_9.txt", "holds 9 points, fewer than 10"),
+    ("sweep_back.txt", "the sweep does not rise monotonically"),
+    ("no_overlap.txt", "the two transfer curves do not overlap"),
+    ("columns_2.txt", ":8: expected 3 finite numbers"),
+    ("columns_4.txt", ":8: expected 3 finite numbers"),
+], ids=["9_points", "sweep_back", "no_overlap", "2_columns", "4_columns"])
+def test_bad_curves_fail(tmp_path, name, message):
+    result, figures = run_case(tmp_path, name)
+    assert result.returncode != 0
+    assert figures == []
+    assert result.stderr.startswith("snm_post: ") and message in result.stderr
 
 
 def test_one_lobe_fails(tmp_path):
@@ -81,3 +106,12 @@ def test_unset_folder_fails():
     print(f"no SIGNOFF_DIR: exit {result.returncode}")
     assert result.returncode != 0
     assert "hold_snm_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("kind", ["file", "missing"])
+def test_folder_that_is_not_a_folder_fails(tmp_path, kind):
+    folder = tmp_path / "snm_curves.txt" if kind == "file" else tmp_path / "nofolder"
+    shutil.copy(CASES / "points_10.txt", tmp_path / "snm_curves.txt")
+    result, figures = run_post(folder)
+    assert result.returncode != 0
+    assert figures == []
