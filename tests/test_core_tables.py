@@ -3,8 +3,11 @@
 import csv
 import math
 import os
+import re
+import resource
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -210,14 +213,33 @@ def extracted():
     return {cell: EXTRACTED / f"{cell}.spice" for cell in ("dldo_core", "dldo_replica", "dldo_level_up")}
 
 
+WORKERS = 3
+
+
 @pytest.fixture(scope="module")
-def measured(extracted, tmp_path_factory):
+def cost():
+    return {}
+
+
+@pytest.fixture(scope="module")
+def measured(extracted, cost, tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     corner = corner_named("tt_1p20V_27C")
     point = core.Point(corner, 12, 3, 0.8985)
+    lines = []
+
+    def say(line):
+        print(line)
+        lines.append(line)
+
+    # Read the kernel's count of the reaped children's processor time around the runs
+    before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     found = core.measure_corner(corner, [point], core.take_netlist(extracted["dldo_core"]), samples(), tmp_path_factory.mktemp("core"),
-                                workers=3)
+                                workers=WORKERS, say=say)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cost.update(wall=time.monotonic() - started, lines=lines,
+                children=after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
     print(f"tt_1p20V_27C, N = 12 on the extracted dldo_core: {found.core_seconds:.1f} core-seconds")
     return corner, point, found
 
@@ -257,10 +279,22 @@ def test_freg_at_the_lock_agrees_with_the_replica_driving_the_shifter(measured, 
     assert step.ivreg_ua == pytest.approx(alone["ivreg_ua"], rel=0.05)
 
 
-def test_the_core_reports_its_cost(measured):
+def test_the_core_reports_its_cost(measured, cost):
     _, point, found = measured
-    print(f"{found.core_seconds:.1f} core-seconds for one staircase, the sweeps and the boost run")
-    assert 0 < found.core_seconds
+    runs = [re.fullmatch(r"  (\S+): ([\d.]+) core-seconds, ([\d.]+) s", line) for line in cost["lines"]]
+    runs = [(match.group(1), float(match.group(2))) for match in runs if match]
+    print(f"{found.core_seconds:.3f} core-seconds for one staircase, the sweeps and the boost run; the kernel counted "
+          f"{cost['children']:.3f} s for the reaped ngspice runs, the per-run lines add up to {sum(seconds for _, seconds in runs):.1f}, "
+          f"and {cost['wall']:.1f} s of wall time passed with {WORKERS} workers")
+    corner = point.corner.name
+    assert sorted(name for name, _ in runs) == sorted([f"boost_{corner}", f"dc_{corner}", f"stair_{corner}_n{point.n}"])
+
+    # Compare the figure with the kernel's own count of the same processes and with the lines it printed per run
+    assert found.core_seconds == pytest.approx(cost["children"], abs=0.01)
+    assert found.core_seconds == pytest.approx(sum(seconds for _, seconds in runs), abs=0.05 * len(runs) + 1e-9)
+
+    # Bound it by the wall time, since every ngspice run holds one thread
+    assert 0 < found.core_seconds <= cost["wall"] * WORKERS
 
 
 # Committed tables against the boost bench
