@@ -180,15 +180,19 @@ def analyse(data, vin, enable_s=ENABLE_NS * 1e-9):
     # Stop at a rail held for RAIL_CYCLES cycles or after MAX_CYCLES without LOCK
     rises, falls = crossing_times(time_points, locked)
     rail, stop_cycle = 0, None
-    index = 0
+    index = first = 0
     for number in range(MAX_CYCLES + LOCKED_CYCLES + 1):
         end = enable_s + (number + 1) * cycle
         while index + 1 < len(time_points) and time_points[index + 1] < end:
             index += 1
         if time_points[index] < end - cycle or time_points[-1] < end:
             break
+
+        # The lower rail is code 0 with the dither unit low over the whole cycle, because a fraction still pulses it
         value = round(code[index])
-        at_rail = (value == 0 and dither[index] < 0.5) or value == (1 << CODE_BITS) - 1
+        pulsed = any(level >= 0.5 for level in dither[first:index + 1])
+        first = index + 1
+        at_rail = (value == 0 and not pulsed) or value == (1 << CODE_BITS) - 1
         rail = rail + 1 if at_rail else 0
         locked_yet = any(rise <= end for rise in rises)
         if not locked_yet and rail >= RAIL_CYCLES:
@@ -285,6 +289,8 @@ def run_bench(root=".", say=print):
         raise BenchError(f"SIGNOFF_N is {environment['SIGNOFF_N']!r}, not a whole number")
     n = int(value)
     folder = Path(environment["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR is {str(folder)!r}, which is not a folder")
 
     # Measure the tables through dldo_core's ports
     codes, locks = tables.trim_codes(Path(root) / tables.WINDOW / "trim_table.toml"), tables.lock_points(Path(root) / tables.WINDOW / "report.md")

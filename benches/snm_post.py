@@ -72,6 +72,9 @@ def main():
     if not folder:
         print("snm_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    if not os.path.isdir(folder):
+        print(f"snm_post: SIGNOFF_DIR is {folder!r}, which is not a folder", file=sys.stderr)
+        return 2
     path = os.path.join(folder, CURVES)
     try:
         sweep, qb_of_q, q_of_qb = read_curves(path)

@@ -95,13 +95,12 @@ def test_code_0_with_the_dither_on_is_no_rail():
     assert figures.lock_us == pytest.approx(12.0, abs=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="the rail rule reads SWD at one sample a cycle, the last before the cycle ends: code 0 for 64 cycles "
-                   "with SWD high over samples 4 and 5 of every cycle (a 20 % share) stopped the run as a rail, lock_us = 1000 "
-                   "against 12 us, although the accumulator holds a fraction")
-def test_code_0_with_the_dither_pulsing_is_no_rail():
-    data = rail_dither(trace(lock_cycle=120, rail_cycles=64, rail_code=0), 64, (4, 5))
+@pytest.mark.parametrize("samples", [(4, 5), (0,), (9,)])
+def test_code_0_with_the_dither_pulsing_is_no_rail(samples):
+    # SWD high on a few samples of each cycle, at its start, middle or end: the accumulator still holds a fraction
+    data = rail_dither(trace(lock_cycle=120, rail_cycles=64, rail_code=0), 64, samples)
     figures = loopbench.analyse(data, VIN)
-    print(figures.lock_us, figures.notes)
+    print(samples, figures.lock_us, figures.notes)
     assert figures.lock_us == pytest.approx(12.0, abs=0.02)
 
 
@@ -261,4 +260,17 @@ def test_a_missing_netlist_stops_the_bench(monkeypatch, tmp_path):
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     with pytest.raises(tables.TableError, match="netlist.spice is missing"):
+        loopbench.run_bench(ROOT)
+
+
+@pytest.mark.parametrize("kind", ["file", "missing"])
+def test_a_run_folder_that_is_not_a_folder_stops_the_bench(monkeypatch, tmp_path, kind):
+    folder = tmp_path / "trace.dat" if kind == "file" else tmp_path / "nofolder"
+    if kind == "file":
+        folder.write_text("0 0\n")
+    environment = {"SIGNOFF_CORNER": "tt_1p20V_27C", "SIGNOFF_N": "12", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(folder)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(loopbench.BenchError, match="SIGNOFF_DIR is .* which is not a folder"):
         loopbench.run_bench(ROOT)

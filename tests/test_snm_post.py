@@ -115,3 +115,4 @@ def test_folder_that_is_not_a_folder_fails(tmp_path, kind):
     result, figures = run_post(folder)
     assert result.returncode != 0
     assert figures == []
+    assert "SIGNOFF_DIR" in result.stderr and "not a folder" in result.stderr
