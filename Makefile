@@ -29,11 +29,11 @@ build/gds/sram8t_cell.gds: layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
 	$(call draw,)
 
-build/gds/dldo_level_up.gds: layout/dldo_level_up.py layout/dldo_replica.py layout/canvas.py
+build/gds/dldo_level_up.gds: layout/dldo_level_up.py layout/gates.py layout/canvas.py
 	mkdir -p $(@D)
 	$(call draw,)
 
-build/gds/dldo_boost_osc.gds: layout/dldo_boost_osc.py layout/dldo_replica.py layout/canvas.py
+build/gds/dldo_boost_osc.gds: layout/dldo_boost_osc.py layout/gates.py layout/canvas.py
 	mkdir -p $(@D)
 	$(call draw,)
 
@@ -41,7 +41,7 @@ build/gds/dldo_cout.gds: layout/dldo_cout.py layout/dldo_cout.toml layout/canvas
 	mkdir -p $(@D)
 	$(call draw,-rd params=layout/dldo_cout.toml)
 
-build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/sram8t_cell.py layout/canvas.py
+build/gds/dldo_replica.gds: layout/dldo_replica.py layout/dldo_replica.toml layout/gates.py layout/sram8t_cell.py layout/canvas.py
 	mkdir -p $(@D)
 	$(call draw,-rd params=layout/dldo_replica.toml)
 

@@ -5,11 +5,11 @@ import sys
 
 import pya
 
-# Find the replica's gate rows beside this script
+# Find canvas.py and the gate library beside this script
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 if FOLDER not in sys.path:
     sys.path.insert(0, FOLDER)
-from dldo_replica import COLUMN_PITCH, ROW_PITCH, STRAP, VREG_RAIL, GateLibrary, Replica
+from gates import COLUMN_PITCH, ROW_PITCH, STRAP, VREG_RAIL, GateLibrary, GateRows
 
 # Sizes in nm, as in cells/dldo_boost_osc.spice
 STAGES = 16
@@ -48,13 +48,11 @@ def gate_list():
     return gates
 
 
-class BoostRing(Replica):
+class BoostRing(GateRows):
     upper_supply = "VIN"
 
     def __init__(self, layout, top):
-        super().__init__(layout, top, {"trim_bits": 0}, FOLDER)
-        self.library = BoostLibrary(layout, top.name)
-        self.ports = ["EN", "FBOOST"]
+        super().__init__(layout, top, BoostLibrary(layout, top.name), ["EN", "FBOOST"])
 
     def gate_list(self):
         return gate_list()

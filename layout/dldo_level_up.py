@@ -1,43 +1,26 @@
 # dldo_level_up layout generator
 
-import importlib.util
 import os
 import sys
 
 import pya
 
-# Find canvas.py and the replica's gate library beside this script
+# Find canvas.py and the gate library beside this script
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 if FOLDER not in sys.path:
     sys.path.insert(0, FOLDER)
 from canvas import um_string
-
-
-def load_gates():
-    path = os.path.join(FOLDER, "dldo_replica.py")
-    if not os.path.exists(path):
-        raise FileNotFoundError(f"{path} is missing: the shifter draws its gates with the replica's gate library")
-    spec = importlib.util.spec_from_file_location("dldo_replica_gates", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-gates = load_gates()
-ACTIV_SPACE = gates.ACTIV_SPACE
-N_TOP, P_BOT, HIGH, N_BAR = gates.N_TOP, gates.P_BOT, gates.HIGH, gates.N_BAR
-column_of = gates.column_of
+from gates import (ACTIV_SPACE, HIGH, LINE, N_BAR, N_TOP, NTAP, NWELL, P_BOT, PMOS_PSD, PTAP, PTAP_PSD, RAIL, TRACKS, VREG_RAIL,
+                   GateLibrary, GateRows, column_of, snapshot)
 
 # Row furniture, in nm from the row's bottom
-RAIL = gates.RAIL
-PTAP, PTAP_PSD, NTAP = gates.PTAP, gates.PTAP_PSD, gates.NTAP
-PMOS_PSD, NWELL, TOP_RAIL = gates.PMOS_PSD, gates.NWELL, gates.VREG_RAIL
+TOP_RAIL = VREG_RAIL
 # The VREG and VIN n-wells need NW.b between them, so the input inverters sit apart from the rest
 DOMAIN_GAP = 1800
 ROW_X0 = 1500
 
 
-class ShifterGates(gates.GateLibrary):
+class ShifterGates(GateLibrary):
     def spacer(self, gate, width):
         gate.width = width
 
@@ -112,13 +95,11 @@ def gate_list():
     return items
 
 
-class Shifter(gates.Replica):
+class Shifter(GateRows):
     def __init__(self, layout, top):
-        super().__init__(layout, top, {"trim_bits": 0}, FOLDER)
-        self.library = ShifterGates(layout, top.name)
         # FDIV is labelled at the output buffer, so that its track never runs beside FREG (2.6 fF coupled them in the
         # first drawing, enough to put a second edge on FREG at VREG = 0.4 V)
-        self.ports = ["FREG"]
+        super().__init__(layout, top, ShifterGates(layout, top.name), ["FREG"])
 
     def plan(self):
         # Place one row left to right and collect the pins
@@ -136,7 +117,7 @@ class Shifter(gates.Replica):
 
         # Check that the Metal2 drops keep M2.b between them
         xs = sorted(px for pins in self.pins.values() for _, px, _ in pins)
-        crowded = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < gates.LINE + 210]
+        crowded = [(a, b) for a, b in zip(xs, xs[1:]) if b - a < LINE + 210]
         if crowded:
             raise ValueError(f"pins at x {crowded[0]} nm are too close for their Metal2 drops")
 
@@ -193,9 +174,9 @@ def generate(out_path, png_path=None):
     layout.write(out_path)
     print(f"{top.name}: {bbox.width() / 1000:.3f} x {bbox.height() / 1000:.3f} um = "
           f"{bbox.width() * bbox.height() / 1e6:.1f} um2, {len(shifter.rows[0])} gates, "
-          f"{shifter.tracks_used} of {gates.TRACKS} tracks, keeper {um_string(6000)} long")
+          f"{shifter.tracks_used} of {TRACKS} tracks, keeper {um_string(6000)} long")
     if png_path:
-        gates.snapshot(out_path, png_path)
+        snapshot(out_path, png_path)
     return layout
 
 
