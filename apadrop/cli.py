@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import core, cout, loop, replica, runner, sizing, spec, tables, window
+from . import core, cout, loop, replica, ring, runner, sizing, spec, tables, window, window_report
 
 TRIM_TABLE = Path("runs") / "window" / "trim_table.toml"
 CELL_NETLIST = Path("cells") / "sram8t_cell.spice"
@@ -16,13 +16,13 @@ CELL_NETLIST = Path("cells") / "sram8t_cell.spice"
 def chosen_margin_stages():
     path = TRIM_TABLE
     if not path.is_file():
-        raise window.StudyError(f"{path} is missing: run apadrop size SPEC --window first")
+        raise ring.StudyError(f"{path} is missing: run apadrop size SPEC --window first")
     try:
         stages = tomllib.loads(path.read_text())["margin_stages"]
     except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise window.StudyError(f"{path}: no margin_stages ({error})") from None
+        raise ring.StudyError(f"{path}: no margin_stages ({error})") from None
     if not isinstance(stages, int) or stages < 1:
-        raise window.StudyError(f"{path}: margin_stages {stages!r} is not a positive integer")
+        raise ring.StudyError(f"{path}: margin_stages {stages!r} is not a positive integer")
     return stages
 
 
@@ -50,16 +50,16 @@ def run_window(design, arguments, say=print):
     def netlist_for(plan):
         replica.write_views(plan, design["path"], Path(arguments.out) / "cells", Path(arguments.out) / "layout")
         if arguments.schematic:
-            return window.netlist_text(plan, design, CELL_NETLIST)
+            return ring.netlist_text(plan, design, CELL_NETLIST)
         return extract_replica(say)
 
     stages = window.pick_margin_stages(design, netlist_for, Path(arguments.runs) / "margin", say, arguments.workers)
-    plan = window.load_plan(design, stages)
+    plan = ring.load_plan(design, stages)
     netlist = netlist_for(plan)
     kind = "schematic netlist" if arguments.schematic else "netlist from signoff extract"
     command = f"apadrop size {design['path']} --window" + (" --schematic" if arguments.schematic else "")
-    choice, misses = window.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, f"{kind}, {commit_text()}", command, say,
-                                  workers=arguments.workers)
+    choice, misses = window_report.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, f"{kind}, {commit_text()}",
+                                         command, say, workers=arguments.workers)
     say(f"{len(misses)} misses; see runs/window/report.md")
     window.require_window(misses)
 
@@ -122,19 +122,19 @@ def main(argv=None):
                          Path(arguments.netlist))
             return 0
         if arguments.schematic and not arguments.window:
-            raise window.StudyError("--schematic needs --window")
+            raise ring.StudyError("--schematic needs --window")
         if arguments.workers is not None and (arguments.workers < 1 or not arguments.window):
-            raise window.StudyError("--workers needs --window and a count of 1 or more")
+            raise ring.StudyError("--workers needs --window and a count of 1 or more")
         sizing.size(design, arguments.runs, arguments.out)
         for path in cout.write_views(cout.plan(design), design["path"], Path(arguments.out) / "cells", Path(arguments.out) / "layout"):
             print(f"wrote {path}")
         if arguments.window:
             run_window(design, arguments)
         else:
-            plan = window.load_plan(design, chosen_margin_stages())
+            plan = ring.load_plan(design, chosen_margin_stages())
             for path in replica.write_views(plan, design["path"], Path(arguments.out) / "cells", Path(arguments.out) / "layout"):
                 print(f"wrote {path}")
-    except (spec.SpecError, runner.RunError, sizing.SizingError, window.StudyError, tables.TableError, loop.ModelError) as error:
+    except (spec.SpecError, runner.RunError, sizing.SizingError, ring.StudyError, tables.TableError, loop.ModelError) as error:
         print(f"apadrop: {error}", file=sys.stderr)
         return 1
     return 0

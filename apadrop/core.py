@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import runner, tables, window
+from . import ring, runner, tables, window_report
 
 CELL = "dldo_core"
 PORTS = ("VIN VREG VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SWD EN TRIM0 TRIM1 TRIM2 TRIM3 FREG FDIV BOOST_EN FBOOST").split()
@@ -146,14 +146,14 @@ def stair_job(point, steps, netlist, header, include):
     shortest = min(step.period_guess_ns for step in steps)
     context.update(n=point.n, trim=point.trim, lock=point.lock, pwl=pwl(steps), start_ns=START_NS, fdiv_ff=FDIV_LOAD_FF,
                    trim_levels=[corner_level(point.corner, point.trim >> bit & 1) for bit in range(TRIM_BITS)],
-                   step_ps=max(1, round(shortest * 1e3 / POINTS_PER_PERIOD)), stop_ns=window.odd_stop(steps[-1].stop_ns))
+                   step_ps=max(1, round(shortest * 1e3 / POINTS_PER_PERIOD)), stop_ns=ring.odd_stop(steps[-1].stop_ns))
     return runner.Job(f"stair_{point.corner.name}_n{point.n}", "core_stair.sp.j2", context, data="wave.dat",
                       columns=("time", "freg", "fdiv", "ivreg"))
 
 
 def boost_job(corner, netlist, header, include, vreg):
     context = common(corner, netlist, header, include)
-    context.update(vreg=vreg, load_ff=BOOST_LOAD_FF, step_ps=BOOST_STEP_PS, stop_ns=window.odd_stop(BOOST_STOP_NS), skip=BOOST_SKIP,
+    context.update(vreg=vreg, load_ff=BOOST_LOAD_FF, step_ps=BOOST_STEP_PS, stop_ns=ring.odd_stop(BOOST_STOP_NS), skip=BOOST_SKIP,
                    cycles=BOOST_CYCLES)
     return runner.Job(f"boost_{corner.name}", "core_boost.sp.j2", context, measures=("period_ns", "ivin_ua"))
 
@@ -368,7 +368,7 @@ def measure(design, out=".", root="build/tables", workers=None, command="apadrop
     samples_path = tables.WINDOW / "samples.csv"
     if not samples_path.is_file():
         raise tables.TableError(f"{samples_path} is missing: run apadrop size SPEC --window first")
-    samples = window.read_samples_csv(samples_path.read_text())
+    samples = window_report.read_samples_csv(samples_path.read_text())
     points = points_of(design, corners, tables.trim_codes(), tables.lock_points())
 
     # Run the corners side by side

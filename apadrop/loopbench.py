@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import core, runner, tables, window
+from . import core, runner, tables, window_report
 
 F_REF_MHZ = 10.0
 LOCKED_CYCLES = 384
@@ -288,7 +288,7 @@ def run_bench(root=".", say=print):
 
     # Measure the tables through dldo_core's ports
     codes, locks = tables.trim_codes(Path(root) / tables.WINDOW / "trim_table.toml"), tables.lock_points(Path(root) / tables.WINDOW / "report.md")
-    samples = window.read_samples_csv((Path(root) / tables.WINDOW / "samples.csv").read_text())
+    samples = window_report.read_samples_csv((Path(root) / tables.WINDOW / "samples.csv").read_text())
     point = core.points_of({"reference": {"n": [n]}}, [corner], codes, locks)[0]
     netlist = core.take_netlist(environment["SIGNOFF_NETLIST"])
     header = f".include {environment['SIGNOFF_HEADER']}"

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from apadrop import core, loopbench, runner, tables, window  # noqa: E402
+from apadrop import core, loopbench, runner, tables, window_report  # noqa: E402
 
 OUT = ROOT / "runs" / "loop" / "transistor.csv"
 DECLARATION = "    reg  [W-1:0] acc;"
@@ -58,7 +58,7 @@ def main():
     point = core.points_of({"reference": {"n": [arguments.n]}}, [corner], tables.trim_codes(), tables.lock_points())[0]
     subprocess.run(["signoff", "extract", "signoff/apadrop.toml", core.CELL], check=True, capture_output=True)
     netlist = core.take_netlist(core.NETLIST)
-    samples = window.read_samples_csv((tables.WINDOW / "samples.csv").read_text())
+    samples = window_report.read_samples_csv((tables.WINDOW / "samples.csv").read_text())
     found = core.measure_corner(corner, [point], netlist, samples, folder / "tables", workers=3)
 
     # Start both runs at the table's lock

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from apadrop import cli, core, runner, tables, window
+from apadrop import cli, core, ring, runner, tables, window_report
 from conftest import CASES, ROOT, SPEC
 
 CORE_CASES = CASES / "core"
@@ -21,7 +21,7 @@ def corner_named(name):
 
 
 def samples():
-    return window.read_samples_csv((ROOT / "runs" / "window" / "samples.csv").read_text())
+    return window_report.read_samples_csv((ROOT / "runs" / "window" / "samples.csv").read_text())
 
 
 # Netlist checks
@@ -246,7 +246,7 @@ def test_freg_at_the_lock_agrees_with_the_replica_driving_the_shifter(measured, 
     context = dict(process=corner.process, res=corner.res, temp=corner.temp, vin=corner.vin, vreg=point.lock, trim=point.trim,
                    replica=str(extracted["dldo_replica"]), level=str(extracted["dldo_level_up"]), fdiv_ff=core.FDIV_LOAD_FF,
                    step_ps=max(1, round(1e6 / step.freg_mhz / core.POINTS_PER_PERIOD)), skip=core.SKIP, cycles=core.CYCLES,
-                   stop_ns=window.odd_stop(math.ceil(4 + 1.3 * (core.SKIP + core.CYCLES + 1) * 1e3 / step.freg_mhz)))
+                   stop_ns=ring.odd_stop(math.ceil(4 + 1.3 * (core.SKIP + core.CYCLES + 1) * 1e3 / step.freg_mhz)))
     job = runner.Job("replica_and_shifter", CORE_CASES / "replica_shifter.sp.j2", context, measures=("freg_mhz", "ivreg_ua"))
     alone = runner.run_one(job, tmp_path).measures
     print(f"{corner.name}, N = {point.n}, TRIM {point.trim}, {point.lock} V: {step.freg_mhz:.2f} MHz and {step.ivreg_ua:.2f} uA through "

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from apadrop import runner, spec, window
+from apadrop import ring, runner, spec, window, window_report
 from conftest import ROOT, SPEC
 
 WINDOW = ROOT / "runs" / "window"
@@ -16,7 +16,7 @@ WINDOW = ROOT / "runs" / "window"
 
 def committed():
     design = spec.load(SPEC)
-    samples = window.read_samples_csv((WINDOW / "samples.csv").read_text())
+    samples = window_report.read_samples_csv((WINDOW / "samples.csv").read_text())
     table = tomllib.loads((WINDOW / "trim_table.toml").read_text())
     return design, samples, table
 
@@ -33,8 +33,8 @@ def lock_at(samples, point, code, target):
 
 
 def schematic_lock(design, plan, point, code, target, grid, folder):
-    netlist = window.netlist_text(plan, design, ROOT / "cells" / "sram8t_cell.spice")
-    samples = window.measure(design, plan, netlist, folder, codes=[code], points=[point], grid=grid)
+    netlist = ring.netlist_text(plan, design, ROOT / "cells" / "sram8t_cell.spice")
+    samples = ring.measure(design, plan, netlist, folder, codes=[code], points=[point], grid=grid)
     return lock_at(samples, point["name"], code, target)
 
 
@@ -45,8 +45,8 @@ def test_two_margin_stages_fewer_drop_the_margin_under_10_percent(tmp_path, need
     stages, code = table["margin_stages"], table["trim"]["ss"]["16"]
     point = point_named(design, "ss_1p08V_125C")
     grid = [0.66, 0.74, 0.82, 0.90, 0.98, 1.06]
-    full = schematic_lock(design, window.load_plan(design, stages), point, code, 160.0, grid, tmp_path / "full")
-    short_plan = window.load_plan(design, stages - 2)
+    full = schematic_lock(design, ring.load_plan(design, stages), point, code, 160.0, grid, tmp_path / "full")
+    short_plan = ring.load_plan(design, stages - 2)
     cut = schematic_lock(design, short_plan, point, code, 160.0, grid, tmp_path / "short")
     print(f"ss_1p08V_125C, N = 16, TRIM {code}: margin {full.margin_pct:.1f} % with {stages} stages at {full.vreg:.3f} V, "
           f"{cut.margin_pct:.1f} % with {stages - 2} at {cut.vreg:.3f} V")
@@ -81,9 +81,9 @@ def test_refined_lock_point_holds_over_four_cycles(tmp_path, need_ngspice):
 
     longer = copy.deepcopy(design)
     longer["replica"]["skip_cycles"], longer["replica"]["measured_cycles"] = 3, 4
-    plan = window.load_plan(design, table["margin_stages"])
+    plan = ring.load_plan(design, table["margin_stages"])
     stop = math.ceil(1.3 * 9 * 1e3 / study_mhz + 2)
-    job = window.ring_job(longer, plan, point, vreg, code, ["replica.spice"], {"replica.spice": extracted_replica()}, stop)
+    job = ring.ring_job(longer, plan, point, vreg, code, ["replica.spice"], {"replica.spice": extracted_replica()}, stop)
     measures = runner.run_one(job, tmp_path).measures
     print(f"tt_1p20V_27C, N = 12, TRIM {code}, {vreg:.4f} V: study {study_mhz:.2f} MHz over one cycle, "
           f"{measures['freg_mhz']:.2f} MHz over four")
@@ -96,10 +96,10 @@ def test_low_trim_bits_step_the_extracted_replica(tmp_path, need_ngspice):
     point = point_named(design, "tt_1p20V_27C")
 
     # Run TRIM 0 to 3 at one VREG
-    plan = window.load_plan(design, table["margin_stages"])
+    plan = ring.load_plan(design, table["margin_stages"])
     files = {"replica.spice": extracted_replica()}
-    jobs = [window.ring_job(design, plan, point, 1.0, code, ["replica.spice"], files, 80) for code in range(4)]
-    results, failures = window.run_tolerant(jobs, tmp_path, print)
+    jobs = [ring.ring_job(design, plan, point, 1.0, code, ["replica.spice"], files, 80) for code in range(4)]
+    results, failures = ring.run_tolerant(jobs, tmp_path, print)
     if failures:
         pytest.fail(f"replica runs failed: {failures}")
     freg = [results[job.name].measures["freg_mhz"] for job in jobs]

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from apadrop import runner, spec, window
+from apadrop import ring, runner, spec, window, window_report
 from conftest import SPEC
 
 F_REF = 10.0
@@ -19,7 +19,7 @@ def study_spec(points):
 
 
 def samples_for(point, code, pairs):
-    return [window.Sample(point, vreg, code, freg, 18.0, 8.0, 4.5) for vreg, freg in pairs]
+    return [ring.Sample(point, vreg, code, freg, 18.0, 8.0, 4.5) for vreg, freg in pairs]
 
 
 HOT = {"name": "ff_hot", "process": "ff", "temp": 125.0, "vin": 1.08}
@@ -97,7 +97,7 @@ def test_a_falling_curve_fails():
 ])
 def test_a_bad_measurement_fails(measures):
     with pytest.raises((window.StudyError, KeyError)):
-        window.to_sample("p", 0.8, 0, measures, 1)
+        ring.to_sample("p", 0.8, 0, measures, 1)
 
 
 @pytest.mark.parametrize("text", [
@@ -107,19 +107,19 @@ def test_a_bad_measurement_fails(measures):
 ])
 def test_garbled_samples_fail(text):
     with pytest.raises(window.StudyError):
-        window.read_samples_csv(text)
+        window_report.read_samples_csv(text)
 
 
 def test_a_run_that_lost_a_measure_fails_the_study(monkeypatch, tmp_path):
     design = study_spec([COLD])
-    plan = window.load_plan(design, 3)
+    plan = ring.load_plan(design, 3)
 
     def lose_a_measure(jobs, root, say, workers=None):
         return {}, {job.name: f"{job.name}: measure missing: margin_pct" for job in jobs}
 
-    monkeypatch.setattr(window, "run_tolerant", lose_a_measure)
+    monkeypatch.setattr(ring, "run_tolerant", lose_a_measure)
     with pytest.raises(window.StudyError, match="measure missing"):
-        window.measure(design, plan, "* netlist\n", tmp_path, codes=[0, 15], grid=[0.8])
+        ring.measure(design, plan, "* netlist\n", tmp_path, codes=[0, 15], grid=[0.8])
 
 
 # Refinement on a made-up replica
@@ -142,7 +142,7 @@ class Replica:
 
     def __call__(self, wanted, stage):
         self.batches.append((stage, list(wanted)))
-        return [window.Sample(window.corner_name(run.process, run.temp), run.vreg, run.code, self.frequency(run), 18.0, 8.0, 4.5)
+        return [ring.Sample(ring.corner_name(run.process, run.temp), run.vreg, run.code, self.frequency(run), 18.0, 8.0, 4.5)
                 for run in wanted]
 
     def runs(self, stage=None):
@@ -150,8 +150,8 @@ class Replica:
 
 
 def grid_samples(design, replica, codes=(0,)):
-    plan = window.load_plan(design, 3)
-    return window.measure(design, plan, "", "unused", codes=list(codes), runs=replica)
+    plan = ring.load_plan(design, 3)
+    return ring.measure(design, plan, "", "unused", codes=list(codes), runs=replica)
 
 
 def test_concave_curve_converges_within_the_cap():
@@ -167,8 +167,8 @@ def test_concave_curve_converges_within_the_cap():
         assert lock.problems == []
         assert abs(lock.freg_mhz / target - 1) <= window.TOLERANCE
         assert 1 <= lock.runs <= window.MAX_SEARCH_RUNS
-        assert concave(window.Run("tt", 27.0, search.start, 0)) > target and lock.vreg <= search.start
-        assert lock.freg_mhz == concave(window.Run("tt", 27.0, lock.vreg, 0))
+        assert concave(ring.Run("tt", 27.0, search.start, 0)) > target and lock.vreg <= search.start
+        assert lock.freg_mhz == concave(ring.Run("tt", 27.0, lock.vreg, 0))
     assert max(searches[("tt", 27.0, 0, target)].lock.runs for target in targets) >= 2
 
     # The searches run side by side, one batch per step
@@ -240,16 +240,16 @@ def fail_fine(wanted, stage):
 ], ids=["nan", "negative", "none", "inf", "other vreg", "missing", "failed"])
 def test_a_bad_refinement_run_fails_the_study(runs, tmp_path):
     design = study_spec([TYPICAL])
-    plan = window.load_plan(design, 3)
+    plan = ring.load_plan(design, 3)
     with pytest.raises(window.StudyError) as error:
-        window.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", runs=runs)
+        window_report.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", runs=runs)
     print(error.value)
     assert not (tmp_path / "runs" / "window" / "report.md").exists()
 
 
 def test_a_refinement_run_that_lost_a_measure_fails_the_study(monkeypatch, tmp_path):
     design = study_spec([TYPICAL])
-    plan = window.load_plan(design, 3)
+    plan = ring.load_plan(design, 3)
     stages = {}
 
     def grid_only(jobs, root, say, workers=None):
@@ -260,14 +260,14 @@ def test_a_refinement_run_that_lost_a_measure_fails_the_study(monkeypatch, tmp_p
             if stage == "fine":
                 failures[job.name] = f"{job.name}: measure missing: margin_pct"
                 continue
-            frequency = concave(window.Run("tt", 27.0, job.context["vreg"], job.context["code"]))
+            frequency = concave(ring.Run("tt", 27.0, job.context["vreg"], job.context["code"]))
             measures = dict(freg_mhz=frequency, margin_pct=18.0, read_pct=8.0, stage0_pct=5.0, stage1_pct=4.5, stage2_pct=6.0)
             results[job.name] = runner.Result(job.name, tmp_path, measures, {})
         return results, failures
 
-    monkeypatch.setattr(window, "run_tolerant", grid_only)
+    monkeypatch.setattr(ring, "run_tolerant", grid_only)
     with pytest.raises(window.StudyError, match="measure missing"):
-        window.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", workers=1)
+        window_report.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", workers=1)
     print(stages)
     assert stages["end"] == 2 * 4 and stages["mid"] == 14 * 4 and stages["fine"] >= 1
 
@@ -286,8 +286,8 @@ def test_points_that_differ_only_in_vin_share_their_runs():
         assert len([sample for sample in samples if sample.point == name]) == count
 
     # Name the run folders by corner
-    plan = window.load_plan(design, 3)
-    job = window.ring_job(design, plan, SLOW_LOW_VIN, 0.9, 4, ["replica.spice"], {"replica.spice": ""}, 100, tag="end0_")
+    plan = ring.load_plan(design, 3)
+    job = ring.ring_job(design, plan, SLOW_LOW_VIN, 0.9, 4, ["replica.spice"], {"replica.spice": ""}, 100, tag="end0_")
     assert job.name == "end0_ss_125C_v9000_t4"
 
 
@@ -341,13 +341,13 @@ def test_the_next_code_is_refined_while_the_last_misses(codes, missing, tried, c
 
 def test_the_study_writes_the_refined_report(tmp_path):
     design = study_spec([SLOW_LOW_VIN, TYPICAL, SLOW_HIGH_VIN])
-    plan = window.load_plan(design, 3)
+    plan = ring.load_plan(design, 3)
     replica = Replica()
-    choice, misses = window.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", runs=replica)
+    choice, misses = window_report.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", runs=replica)
     folder = tmp_path / "runs" / "window"
     report = (folder / "report.md").read_text()
     refined = (folder / "refinement.csv").read_text().splitlines()
-    samples = window.read_samples_csv((folder / "samples.csv").read_text())
+    samples = window_report.read_samples_csv((folder / "samples.csv").read_text())
     grid, fine = len(replica.runs("end")) + len(replica.runs("mid")), len(replica.runs("fine"))
     print(f"{grid} grid runs, {fine} refinement runs, {len(misses)} misses")
     assert grid == 16 * (5 + 4) and len(samples) == 16 * (5 + 4 + 5)
