@@ -122,6 +122,38 @@ def test_a_run_that_lost_a_measure_fails_the_study(monkeypatch, tmp_path):
         ring.measure(design, plan, "* netlist\n", tmp_path, codes=[0, 15], grid=[0.8])
 
 
+# Code 0 locks the hot point mid-window and the cold point 10 mV over the floor, code 1 locks both nearer the floor.
+# Window 0.72 to 0.96 V at VIN 1.08 V: code 0 leaves 0.12 and 0.01 V of slack, code 1 leaves 0.08 and 0.05 V.
+SPLIT_LOCKS = {0: {"ff_hot": 0.84, "ff_cold": 0.73}, 1: {"ff_hot": 0.80, "ff_cold": 0.77}}
+
+
+def locked_at(locks):
+    samples = []
+    for code, points in locks.items():
+        for point, vreg in points.items():
+            samples += samples_for(point, code, [(step, 120.0 * math.exp(4 * (step - vreg))) for step in (0.72, 0.86, 1.00, 1.14)])
+    return samples
+
+
+@pytest.mark.parametrize("codes", [[0, 1], [1, 0]])
+@pytest.mark.parametrize("order", ["hot first", "cold first"])
+def test_the_code_with_the_better_worst_point_ranks_first(codes, order):
+    points = [HOT, COLD] if order == "hot first" else [COLD, HOT]
+    design = study_spec(points)
+    design["reference"]["n"] = [12]
+    table = window.evaluate(locked_at(SPLIT_LOCKS), design, codes)
+    settings = design["replica"]
+    slack = {code: {point["name"]: window.slack(table[(point["name"], 12, code)], 1.08, settings) for point in points} for code in codes}
+    print(order, codes, {code: {name: round(value, 4) for name, value in by_point.items()} for code, by_point in slack.items()})
+
+    # Take the code whose least slack is greatest, though code 0 holds the single best point
+    assert max(slack[0].values()) > max(slack[1].values()) and min(slack[0].values()) < min(slack[1].values())
+    assert window.rank([table[(point["name"], 12, 0)] for point in points], points, settings) == (0, 0, -min(slack[0].values()))
+    assert window.ranking(table, design, codes)[("ff", 12)] == [1, 0]
+    choice, misses = window.choose_trim(table, design, codes)
+    assert choice[("ff", 12)] == 1 and misses == []
+
+
 # Refinement on a made-up replica
 
 TYPICAL = {"name": "tt_1p20V_27C", "process": "tt", "temp": 27.0, "vin": 1.20}
@@ -361,3 +393,40 @@ def test_the_choice_of_m_needs_a_typical_point(tmp_path):
     design = study_spec([SLOW_LOW_VIN])
     with pytest.raises(window.StudyError, match="tt and 27 C"):
         window.pick_margin_stages(design, lambda plan: "", tmp_path)
+
+
+def made_up_ring(figures):
+    """Stands in for run_tolerant with F_REG at 120 MHz at 0.90 V, and a read margin and least stage share set by M alone"""
+
+    def run(jobs, root, say, workers=None):
+        results = {}
+        for job in jobs:
+            stages = sum(name.startswith("stage") for name in job.measures)
+            margin_pct, least_pct = figures[stages]
+            measures = dict(freg_mhz=120.0 * math.exp(4 * (job.context["vreg"] - 0.90)), margin_pct=margin_pct, read_pct=8.0)
+            measures |= {f"stage{index}_pct": least_pct + 2.0 * index for index in range(stages)}
+            results[job.name] = runner.Result(job.name, root, measures, {})
+        return results, {}
+
+    return run
+
+
+# The middle of 12 to 25 % is 18.5 %, so an 18.0 % margin is nearer than 22.0 %; the least stage must reach 3 %
+@pytest.mark.parametrize("candidates", [[3, 4], [4, 3]])
+@pytest.mark.parametrize("near", [3, 4])
+@pytest.mark.parametrize("near_least, expected", [(2.99, "far"), (3.0, "near")])
+def test_a_short_stage_ranks_a_candidate_behind_every_one_that_meets_it(monkeypatch, tmp_path, candidates, near, near_least, expected):
+    design = study_spec([TYPICAL])
+    design["replica"]["margin_stages"] = candidates
+    far = 7 - near
+    monkeypatch.setattr(ring, "run_tolerant", made_up_ring({near: (18.0, near_least), far: (22.0, 3.5)}))
+    netlists = []
+
+    def netlist_for(plan):
+        netlists.append(plan.margin_stages)
+        return f"* M = {plan.margin_stages}\n"
+
+    stages = window.pick_margin_stages(design, netlist_for, tmp_path, workers=1)
+    print(f"candidates {candidates}, M = {near} at 18.0 % with least stage {near_least} %, M = {far} at 22.0 % and 3.5 %: M = {stages}")
+    assert netlists == candidates
+    assert stages == (near if expected == "near" else far)
