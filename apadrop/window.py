@@ -322,7 +322,7 @@ def pick_margin_stages(spec, netlist_for, root, say=print, workers=None):
             say(f"M = {stages}: no lock at TRIM {code} ({'; '.join(lock.problems)})")
             continue
         short = lock.stage_pct < settings["stage_min_pct"]
-        say(f"M = {stages}: lock at {lock.vreg:.3f} V, margin {lock.margin_pct:.1f} %, least stage {lock.stage_pct:.1f} %")
+        say(f"M = {stages}: lock at {lock.vreg:.3f} V, margin {lock.margin_pct:.1f} %, least stage {lock.stage_pct:.2f} %")
         scored.append((short, abs(lock.margin_pct - target), stages))
     if not scored:
         raise StudyError("no candidate number of margin stages locks at the typical point")

@@ -262,6 +262,9 @@ class GateRows:
         self.rails = []            # (net, y0, y1)
         self.tracks_used = 0
 
+    def gate_list(self):
+        raise NotImplementedError(f"{type(self).__name__} plans its rows from a gate list, and has none")
+
     # Rows
     def plan_rows(self, count):
         gates = [(self.library.get(*kind), nets) for kind, nets in self.gate_list()]

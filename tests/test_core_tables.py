@@ -8,7 +8,6 @@ import resource
 import shutil
 import subprocess
 import time
-from pathlib import Path
 
 import pytest
 
