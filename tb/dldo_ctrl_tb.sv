@@ -911,7 +911,7 @@ module dldo_ctrl_tb;
     endtask
 
     // Exact loop-filter arithmetic: full bursts, halving, the mean reloads, the kicks, the drop of
-    // LOCK on a long run and the return to full bursts
+    // LOCK on a long run, the return to full bursts and the first reversal after it
     // Locked, the switch moves its select at edge 50, the reference side takes over at edge 52
     // and the ring stops at edge 53, so decisions 50 and 51 step nothing. From decision 52 each
     // decision moves the code by the integral step (acc >> 11) | 1, and a decision against the
@@ -947,22 +947,31 @@ module dldo_ctrl_tb;
             // side lets go at 326, so decisions 323 to 325 still step, to 63 + 220, decision 326
             // steps nothing and the burst of 16 is back from decision 327, without a kick and
             // keeping the fraction while the pulses are fractions: 49 + 131, 38 + 185, 29 + 687,
-            // 23 + 60, ..., 10 + 825 after decision 333.
+            // 23 + 60, ..., 10 + 825 after decision 333, and 8 + 403 after decision 334.
+            // Decision 335 (UP) is the first boost reversal since LOCK dropped. The reference steps
+            // cleared the reversal record, so it must load no mean: a mean with the last boost
+            // reversal before lock (71 + 1022) would give 50 + 743. Its burst keeps the size of
+            // 16, up to 10 + 786, and decision 336 steps 8 pulses to 12 + 202.
             acc = 73838;
             reversed = 1'b0;
-            for (i = 66; i <= 334; i = i + 1) begin
+            for (i = 66; i <= 337; i = i + 1) begin
                 j = i - 1;
                 if (j >= 66 && j <= 325) begin
                     acc = acc - integral_of(acc) - (reversed ? 0 : 2 * kick_of(acc));
                     reversed = 1'b1;
-                end else if (j > 326) begin
+                end else if (j > 326 && j <= 334) begin
                     repeat (16) acc = pulsed(acc, 1'b0);
+                end else if (j == 335) begin
+                    repeat (16) acc = pulsed(acc, 1'b1);
+                end else if (j == 336) begin
+                    repeat (8) acc = pulsed(acc, 1'b1);
                 end
                 if (j == 321 && acc != 64856) fail("worked code after decision 321 not 63 + 344");
                 if (j == 333 && acc != 11065) fail("worked code after decision 333 not 10 + 825");
-                scripted_step(i, 6, acc / LSB, acc % LSB, i < 322, i >= 323);
+                if (j == 335 && acc != 11026) fail("worked code after decision 335 not 10 + 786");
+                scripted_step(i, i < 335 ? 6 : 5, acc / LSB, acc % LSB, i < 322, i >= 323);
             end
-            $display("LOCK dropped on the 256th repeat; bursts of 16 from code %0d", sw);
+            $display("LOCK dropped on the 256th repeat; bursts of 16 and a reversal with no mean to code %0d", sw);
         end
     endtask
 
