@@ -28,4 +28,4 @@ The replica table now holds four steps of one staircase per N (30 mV apart, from
 
 Against the tables of commit c0788ac the model's locked VREG rose by 7 to 21 mV at every point. Lock at 5 mA now takes 8.2 to 14.1 us (was 6.8 to 11.3 us), the worst ripple outside the ss_1p08V_125C, N = 16 points is 15.5 mV at ff_1p32V_m40C, N = 8, no load (was 19.9 mV), and ss_1p08V_125C, N = 16 at no load locks in 42.4 us (was 11.6 us). The two misses at ss_1p08V_125C, N = 16 are the same as before.
 
-The tables cost 820 core-seconds in 148 s of wall time on 8 workers, 268 to 280 core-seconds for each corner's three staircases, its DC sweeps and its boost run. One staircase took 63 to 70 core-seconds, the DC sweeps 11 to 18 and the boost run 41 to 47, so one corner and N costs about 2.1 core-minutes against the 1.5 that the plan aimed at. The staircase's time step of a hundredth of the period reads F_REG 0.46 % low against a step of 15 ps (ss_1p08V_125C, N = 16), and the boost run's 20 ps step cost about half of its time.
+`apadrop tables specs/sg13g2_dldo.toml --extract --workers 5` at commit 61e911b took 514.5 core-seconds in 180 s of wall time, 161.8 to 179.6 core-seconds for each corner's three staircases, its DC sweeps and its boost run. One staircase took 39.7 to 56.6 core-seconds, the DC sweeps 9.3 to 13.4 and the boost run 16.5 to 23.3, so the tables of one corner and N, as a loop bench run measures them, cost 66 to 93 core-seconds. The first measurement of the same tables from the same netlist (at commit c63f09d with uncommitted changes, 8 workers) took 820 core-seconds, and the cause of the difference was not looked into. The staircase's time step of a hundredth of the period reads F_REG 0.46 % low against a step of 15 ps (ss_1p08V_125C, N = 16), and the boost run's 20 ps step cost about half of its time.
