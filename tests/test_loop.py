@@ -292,8 +292,8 @@ def test_every_point_meets_the_limits_but_the_window_misses(committed):
     assert misses <= WINDOW_MISSES
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:window:ss_1p08V_125C:n16 in signoff/pending: the replica locks at 1.047 V at ss_1p08V_125C, N = 16, "
-                                       "and the array cannot carry 5 mA across 33 mV")
+@pytest.mark.xfail(strict=True, reason="listed miss plan:window:ss_1p08V_125C:n16 in signoff/pending: through dldo_core the replica locks at 1.067 V "
+                                       "at ss_1p08V_125C, N = 16, and the array cannot carry 5 mA across the 13 mV left to VIN")
 def test_the_window_misses_meet_the_limits(committed):
     _, report, _ = committed
     found = rows(report)

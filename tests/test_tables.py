@@ -263,7 +263,7 @@ def sizing_figures():
     return unit, density
 
 
-# A lone 0.26 um unit carries 10 to 18 % more per um than the 2 um fingers that the sizing probe measures
+# A lone 0.26 um unit carries 10.3 % (ss) to 19.0 % (ff) more per um in the committed tables than the 2 um fingers that the sizing probe measures
 NARROW = pytest.mark.xfail(strict=True, reason="listed miss plan:test:tables_narrow_unit in signoff/pending: one 0.26 um unit carries "
                                                 "16.0 % (tt) and 19.0 % (ff) more than the 2 x 2 um probe's density predicts, past the test's 15 %, "
                                                 "and bit 9 carries 429 units at ff")
