@@ -13,7 +13,7 @@ TABLES = ROOT / "runs" / "model" / "tables"
 WINDOW = ROOT / "runs" / "window"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C", "ff_1p32V_m40C")
 
-# Boost ring figures of the README's Boost oscillator section (signoff's boost_osc bench on the extracted ring)
+# Boost ring periods of runs/boost_osc.md (signoff's boost_osc bench on the extracted ring)
 BOOST_PERIOD_NS = {"tt_1p20V_27C": 3.420, "ss_1p08V_125C": 5.513, "ff_1p32V_m40C": 2.251}
 # Running VIN current of the ring, from the Misses and weak points section of the boost oscillator characterisation
 BOOST_RUNNING_UA = {"tt_1p20V_27C": 62.0, "ss_1p08V_125C": 34.0, "ff_1p32V_m40C": 108.0}
