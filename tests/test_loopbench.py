@@ -242,23 +242,25 @@ def test_a_run_outside_signoff_stops_with_a_message(monkeypatch):
         loopbench.run_bench(ROOT)
 
 
+def bench_environment(monkeypatch, tmp_path, corner="tt_1p20V_27C", n="12", folder=None):
+    """Set what signoff sets for a bench run, with the netlist and header missing under tmp_path."""
+    environment = {"SIGNOFF_CORNER": corner, "SIGNOFF_N": n, "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(folder or tmp_path)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+
+
 @pytest.mark.parametrize("corner, n, message", [("nokit_1p20V_27C", "12", "corner nokit_1p20V_27C is not in"),
                                                 ("tt_1p20V_27C", "twelve", "SIGNOFF_N is 'twelve'"),
                                                 ("tt_1p20V_27C", "12.5", "SIGNOFF_N is '12.5'")])
 def test_a_garbled_corner_or_n_stops_the_bench(monkeypatch, tmp_path, corner, n, message):
-    environment = {"SIGNOFF_CORNER": corner, "SIGNOFF_N": n, "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
+    bench_environment(monkeypatch, tmp_path, corner, n)
     with pytest.raises(loopbench.BenchError, match=message):
         loopbench.run_bench(ROOT)
 
 
 def test_a_missing_netlist_stops_the_bench(monkeypatch, tmp_path):
-    environment = {"SIGNOFF_CORNER": "tt_1p20V_27C", "SIGNOFF_N": "12", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
+    bench_environment(monkeypatch, tmp_path)
     with pytest.raises(tables.TableError, match="netlist.spice is missing"):
         loopbench.run_bench(ROOT)
 
@@ -268,9 +270,6 @@ def test_a_run_folder_that_is_not_a_folder_stops_the_bench(monkeypatch, tmp_path
     folder = tmp_path / "trace.dat" if kind == "file" else tmp_path / "nofolder"
     if kind == "file":
         folder.write_text("0 0\n")
-    environment = {"SIGNOFF_CORNER": "tt_1p20V_27C", "SIGNOFF_N": "12", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(folder)}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
+    bench_environment(monkeypatch, tmp_path, folder=folder)
     with pytest.raises(loopbench.BenchError, match="SIGNOFF_DIR is .* which is not a folder"):
         loopbench.run_bench(ROOT)
