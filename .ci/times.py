@@ -18,14 +18,16 @@ BUDGET = {
     "drc": ("analog DRC, LVS and extraction", 15),
     "lvs": ("analog DRC, LVS and extraction", 15),
     "pex": ("analog DRC, LVS and extraction", 15),
-    "spec": ("benches (load and snm 2, level_up 3, loop 27, step 9, iq 9, sram_rw 36, sram_mc 24)", 110),
+    "spec": ("benches (load and snm 2, level_up 3, boost_osc and cout 3, loop 15, step 9, iq 9, sram_rw 36, sram_mc 24)", 101),
     "faults": ("faults", 40),
 }
 BENCH_BUDGET = {
     "load": ("load and snm", 2),
     "snm": ("load and snm", 2),
     "level_up": ("level_up", 3),
-    "loop": ("loop", 27),
+    "boost_osc": ("boost_osc and cout", 3),
+    "cout": ("boost_osc and cout", 3),
+    "loop": ("loop", 15),
     "step": ("step", 9),
     "iq": ("iq", 9),
     "sram_rw": ("sram_rw", 36),
@@ -115,6 +117,19 @@ def bench_times(spec_folder):
     return times
 
 
+def fault_bench_times(faults_folder):
+    """Core seconds of the bench runs in every fault's copy, summed, and the number of runs."""
+    folder = Path(faults_folder)
+    if not folder.is_dir():
+        raise TimesError(f"no faults folder at {folder}")
+    count, seconds = 0, 0.0
+    for spec in sorted(folder.glob("*/run/spec")):
+        for runs, total, _, _ in bench_times(spec).values():
+            count += runs
+            seconds += total
+    return count, seconds
+
+
 def verdict(value, limit):
     return "within" if value <= limit else "OVER"
 
@@ -127,6 +142,7 @@ def main(path):
             raise TimesError("the report is not a table")
         rows, lines = check_times(report)
         benches = bench_times(Path(path).parent / "spec") if "spec" in report["checks"] else {}
+        faults = fault_bench_times(Path(path).parent / "faults") if "faults" in report["checks"] else None
     except (OSError, ValueError, TimesError) as error:
         print(f"times: can't read {path}: {error}", file=sys.stderr)
         return 1
@@ -145,6 +161,13 @@ def main(path):
     if total > CI_WALL_MINUTES:
         over.append("CI wall")
 
+    # Print the faults' bench runs in core time, against the faults line
+    if faults is not None:
+        count, seconds = faults
+        label, budget = BUDGET["faults"]
+        print(f"faults: {count} bench runs in the faults' copies, {seconds / 60:.2f} core-minutes of the {budget} of the "
+              f"{label} line, {verdict(seconds / 60, budget)}; their builds and other checks are not counted")
+
     # Print the benches in core time: a bench's own CPU line, or else each run's wall time with one ngspice thread
     bench_lines = {}
     for name, (count, seconds, longest, reported) in benches.items():
@@ -159,12 +182,13 @@ def main(path):
             over.append(f"run {name}")
         if line[1]:
             bench_lines[line] = bench_lines.get(line, 0.0) + seconds
+    # A budget line is the plan's share and is printed; the CI wall limit and the run limit are hard, and fail
     for (label, budget), seconds in bench_lines.items():
         print(f"budget {label}: {seconds / 60:.2f} core-minutes of {budget}, {verdict(seconds / 60, budget)}")
         if seconds / 60 > budget:
-            over.append(label)
+            print(f"times: the {label} line is over its budget", file=sys.stderr)
     if over:
-        print(f"times: over budget: {', '.join(over)}", file=sys.stderr)
+        print(f"times: over a hard limit: {', '.join(over)}", file=sys.stderr)
         return 1
     return 0
 

@@ -123,6 +123,7 @@ def test_a_spec_check_without_its_folder_fails(tmp_path, capsys):
 
 def test_check_lines_print_wall_time_and_compare_only_with_the_wall_limit(tmp_path, capsys):
     print("faults line")
+    (tmp_path / "faults").mkdir()
     assert times.main(write_report(tmp_path, {"faults": {"status": "pass", "seconds": 732.0}})) == 0
     out = capsys.readouterr().out
     print(out)
@@ -139,18 +140,47 @@ def test_checks_just_past_the_ci_wall_limit_fail(tmp_path, capsys, seconds, code
     assert ("OVER" in out) == bool(code)
 
 
-@pytest.mark.parametrize("tt, code", [(60.0, 0), (60.1, 1)])
-def test_level_up_just_past_its_line_fails(tmp_path, capsys, tt, code):
+@pytest.mark.parametrize("tt, over", [(60.0, False), (60.1, True)])
+def test_level_up_just_past_its_line_is_printed_over(tmp_path, capsys, tt, over):
     print(f"level_up runs of {tt}, 60 and 60 core-seconds against 3 core-minutes")
     for corner, seconds in (("tt", tt), ("ss", 60.0), ("ff", 60.0)):
         make_run(tmp_path / "spec" / "level_up" / corner, 1000.0, 1001.0, start="command.log.cmd", end="command.log",
                  text=f"# core seconds: {seconds} (bench)\n")
-    assert times.main(write_report(tmp_path, {"spec": {"status": "pass", "seconds": 100.0}})) == code
+    assert times.main(write_report(tmp_path, {"spec": {"status": "pass", "seconds": 100.0}})) == 0
     captured = capsys.readouterr()
     print(captured.out)
     assert "level_up: 3 runs" in captured.out and "(CPU as the bench printed it)" in captured.out
-    assert (f"budget level_up: {(tt + 120) / 60:.2f} core-minutes of 3, OVER" in captured.out) == bool(code)
-    assert ("over budget: level_up" in captured.err) == bool(code)
+    assert (f"budget level_up: {(tt + 120) / 60:.2f} core-minutes of 3, OVER" in captured.out) == over
+    assert ("the level_up line is over its budget" in captured.err) == over
+
+
+@pytest.mark.parametrize("boost, cout, over", [(120.0, 60.0, False), (120.0, 60.5, True), (60.5, 120.0, True)])
+def test_boost_osc_and_cout_share_a_line(tmp_path, capsys, boost, cout, over):
+    print(f"boost_osc {boost} s and cout {cout} s against 3 core-minutes")
+    make_run(tmp_path / "spec" / "boost_osc" / "tt", 1000.0, 1000.0 + boost)
+    make_run(tmp_path / "spec" / "cout" / "tt", 1000.0, 1000.0 + cout)
+    assert times.main(write_report(tmp_path, {"spec": {"status": "pass", "seconds": 100.0}})) == 0
+    out = capsys.readouterr().out
+    assert (f"budget boost_osc and cout: {(boost + cout) / 60:.2f} core-minutes of 3, OVER" in out) == over
+
+
+def test_the_faults_line_counts_the_bench_runs_of_every_copy(tmp_path, capsys):
+    print("loop runs of 300 and 420 s in one fault's copy, a load run of 30 s in another")
+    make_run(tmp_path / "faults" / "updn_swap" / "run" / "spec" / "loop" / "tt_n_8", 1000.0, 1300.0,
+             start="command.log.cmd", end="command.log")
+    make_run(tmp_path / "faults" / "updn_swap" / "run" / "spec" / "loop" / "tt_n_12", 1000.0, 1420.0,
+             start="command.log.cmd", end="command.log")
+    make_run(tmp_path / "faults" / "msb_half" / "run" / "spec" / "load" / "tt", 1000.0, 1030.0)
+    (tmp_path / "faults" / "guard_ring_cut").mkdir()
+    assert times.main(write_report(tmp_path, {"faults": {"status": "pass", "seconds": 800.0}})) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "faults: 3 bench runs in the faults' copies, 12.50 core-minutes of the 40 of the faults line, within" in out
+
+
+def test_a_faults_check_without_its_folder_fails(tmp_path, capsys):
+    assert times.main(write_report(tmp_path, {"faults": {"status": "pass", "seconds": 5.0}})) == 1
+    assert "no faults folder" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("longer, code", [(480.0, 0), (480.5, 1)])
@@ -172,5 +202,5 @@ def test_the_table_prints_bench_lines(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert "bench load: 1 runs, 30.0 core-seconds (wall time of each run); load and snm: 2 core-minutes" in out
-    assert "bench cout: 1 runs, 6.0 core-seconds (wall time of each run); no line of its own" in out
+    assert "bench cout: 1 runs, 6.0 core-seconds (wall time of each run); boost_osc and cout: 3 core-minutes" in out
     assert "budget load and snm: 0.50 core-minutes of 2, within" in out

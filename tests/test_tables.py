@@ -17,8 +17,8 @@ CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C", "ff_1p32V_m40C")
 BOOST_PERIOD_NS = {"tt_1p20V_27C": 3.420, "ss_1p08V_125C": 5.513, "ff_1p32V_m40C": 2.251}
 # Running VIN current of the ring, from the Misses and weak points section of the boost oscillator characterisation
 BOOST_RUNNING_UA = {"tt_1p20V_27C": 62.0, "ss_1p08V_125C": 34.0, "ff_1p32V_m40C": 108.0}
-# Longest delay at 160 MHz and the N = 16 lock VREG, from the README's Level shifter section (the level_up bench)
-LEVEL_DELAY_PS = {"tt_1p20V_27C": 1042.37, "ss_1p08V_125C": 1631.67, "ff_1p32V_m40C": 742.88}
+# Longest delay at 160 MHz and the N = 16 lock VREG, from runs/level_up.md (the level_up bench)
+LEVEL_DELAY_PS = {"tt_1p20V_27C": 1046.26, "ss_1p08V_125C": 1638.04, "ff_1p32V_m40C": 744.84}
 # Sizing probe points that match each corner
 PROBE = {"tt_1p20V_27C": "tt_1.20V_27C", "ss_1p08V_125C": "ss_1.08V_125C", "ff_1p32V_m40C": "ff_1.32V_-40C"}
 

@@ -24,7 +24,7 @@ window.run_tolerant([job], folder, print, workers=1)
 | ff_1p32V_m40C | 1.656 | 74.66 | 444.53 at 1.32 V (runs/window/samples.csv) |
 | ff_1p08V_125C | 15.76 | 105.58 | 270.96 at 1.08 V |
 
-The stop time was 2000 ns at 0.40 V, 150 ns at 0.70 V and 40 ns at VIN, with the study's one skipped and one measured cycle. No run had to be repeated.
+The stop time was 2000 ns at 0.40 V, 150 ns at 0.70 V and 40 ns at VIN, with the study's one skipped and one measured cycle. No run had to be repeated. The lines above are those of commit 090dd06. The same functions now lie in apadrop/ring.py (ring.load_plan, ring.ring_job and ring.run_tolerant).
 
 ## Results
 
