@@ -16,7 +16,7 @@ This page holds the figures of the drawn cells that have no report of their own.
 | dldo_cout | 368.500 x 313.800 | 115,635.3 | 20 units of 70.7 x 70.7 um, 99,969.8 um2 of MIM |
 | dldo_core | 69.650 x 59.025 | 4,111.1 | the array, the replica, the level shifter and the boost ring |
 
-The generator of dldo_core also prints its VIN and VREG straps. Each is 3.182 squares of TopMetal1 (19.36 and 14.31 um of a 10.58 um wide strap), 66.8 mohm at the high-end sheet resistance of 21 mohm per square, against the 0.5 ohm that it allows. `signoff extract signoff/apadrop.toml dldo_core` gives 649 devices (359 sg13_lv_pmos, 286 sg13_lv_nmos and 4 rppd) and 1,447 capacitors.
+The generator of dldo_core also prints its VIN and VREG straps. Each is 3.182 squares of TopMetal1 (19.36 and 14.31 um of a 10.58 um wide strap), 66.8 mohm at the high-end sheet resistance of 21 mohm per square, against the 0.5 ohm that it allows. `signoff extract signoff/apadrop.toml dldo_core`, run by `apadrop tables specs/sg13g2_dldo.toml --extract` at the same commit, gave a netlist (sha1 828e21c7) of 649 devices (359 sg13_lv_pmos, 286 sg13_lv_nmos and 4 rppd) and 1,447 capacitors.
 
 ## Rows after extraction
 
@@ -33,7 +33,7 @@ The capacitor corners are cap_typ, cap_wcs and cap_bcs in that order. The kit sc
 
 ## Bleeder
 
-The bleeder is four rppd segments of 1 x 7.51 um in series from VREG to VSS inside dldo_switch_array. tests/cases/decks/bleeder.sp.j2 measures it with every switch off. On the schematic, tests/test_bleeder.py (test_committed_bleeder_in_ngspice) runs it in every CI run. On the RC-extracted array it was run once, outside CI, on the pex netlist of a sign-off run that held only this cell and the load bench, which is not kept.
+The bleeder is four rppd segments of 1 x 7.51 um in series from VREG to VSS inside dldo_switch_array. tests/cases/decks/bleeder.sp.j2 measures it with every switch off. On the schematic, tests/test_bleeder.py (test_committed_bleeder_in_ngspice) runs it in every CI run. On the RC-extracted array it was run once, outside CI, on the pex netlist of a sign-off run that held only this cell and the load bench. That run's netlist is not kept and its commit was not recorded, so the RC column can't be traced to a commit.
 
 | Corner | Resistor corner | Schematic (kohm) | RC-extracted (kohm) |
 |---|---|---|---|
