@@ -56,7 +56,9 @@ def run_window(design, arguments, say=print):
     stages = window.pick_margin_stages(design, netlist_for, Path(arguments.runs) / "margin", say, arguments.workers)
     plan = ring.load_plan(design, stages)
     netlist = netlist_for(plan)
-    kind = "schematic netlist" if arguments.schematic else "netlist from signoff extract"
+    kind = "schematic netlist" if arguments.schematic else "netlist from signoff extract and the schematic netlist"
+    if not arguments.schematic:
+        netlist = {ring.EXTRACTED: netlist, ring.SCHEMATIC: ring.netlist_text(plan, design, CELL_NETLIST)}
     command = f"apadrop size {design['path']} --window" + (" --schematic" if arguments.schematic else "")
     choice, misses = window_report.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, f"{kind}, {commit_text()}",
                                          command, say, workers=arguments.workers)
@@ -94,7 +96,7 @@ def main(argv=None):
     size.add_argument("--runs", default="build/size", help="folder for the ngspice run folders")
     size.add_argument("--out", default=".", help="project root to write cells/, layout/ and runs/ under")
     size.add_argument("--window", action="store_true", help="also choose M and the TRIM table by the regulation-window study")
-    size.add_argument("--schematic", action="store_true", help="run the window study on the schematic instead of the extracted replica")
+    size.add_argument("--schematic", action="store_true", help="run the window study on the schematic alone, not on both views")
     size.add_argument("--workers", type=int, help="parallel ngspice runs of the window study (default: one per core)")
     plant = commands.add_parser("tables", help="measure the loop model's plant tables through the ports of the extracted dldo_core")
     plant.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")

@@ -4,6 +4,7 @@ import hashlib
 import math
 import os
 import re
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -32,6 +33,12 @@ RAMP_NS = 0.5
 START_NS = 3.0
 POINTS_PER_PERIOD = 100
 FDIV_LOAD_FF = 10
+
+# Re-centring
+F_REF_MHZ = 10.0
+RECENTRES = 2
+# Lean upward, because ln F_REG bends down toward low VREG and the straight extension from the outer steps lands under the lock
+RECENTRE_OFFSETS = (-0.03, 0.0, 0.03, 0.06)
 
 # Boost ring
 BOOST_SKIP = 1
@@ -71,7 +78,7 @@ class StepFigures:
 
 @dataclass
 class CoreTables:
-    """What one corner's runs measured; replica and level rows by point."""
+    """What one corner's runs measured; replica and level rows by point, and the centre of every re-centred staircase."""
 
     corner: tables.Corner
     vreg: list
@@ -80,6 +87,7 @@ class CoreTables:
     boost_ns: float = math.nan
     boost_ua: float = math.nan
     core_seconds: float = 0.0
+    centres: dict = field(default_factory=dict)
 
 
 # Netlist
@@ -109,12 +117,26 @@ def kit_header(corner):
 
 
 # Plan
-def stair(point, samples, vin):
-    """VREG steps around the expected lock, each long enough for SKIP + CYCLES periods, a spare one and a margin."""
-    levels = sorted({round(min(vin, max(STAIR_LOW, point.lock + offset)), 4) for offset in OFFSETS})
+def stair(point, samples, vin, centre=None, offsets=OFFSETS, measured=()):
+    """VREG steps around centre (the window study's lock unless given), each long enough for SKIP + CYCLES periods, a spare
+    one and a margin. Levels inside the VREG span of measured, an earlier staircase's figures, take their period from it."""
+    name = f"{point.corner.name}, N = {point.n}"
+    if centre is None:
+        centre = point.lock
+    elif not STAIR_LOW <= centre <= vin:
+        raise tables.TableError(f"{name}: the lock estimate {centre:.4f} V lies outside {STAIR_LOW:g} to {vin:g} V")
+    levels = sorted({round(min(vin, max(STAIR_LOW, centre + offset)), 4) for offset in offsets})
+    if len(levels) < 2:
+        raise tables.TableError(f"{name}: steps around {centre:.4f} V clip to {len(levels)} level between {STAIR_LOW:g} and {vin:g} V, "
+                                f"2 are needed")
+    curve = [(each.vreg, each.freg_mhz) for each in measured]
+
     steps, start = [], 0.0
     for index, vreg in enumerate(levels):
-        period = tables.period_guess_ns(samples, point.corner.name, point.trim, vreg)
+        if curve and min(curve)[0] <= vreg <= max(curve)[0]:
+            period = 1e3 / tables.interpolate_log(curve, vreg)
+        else:
+            period = tables.period_guess_ns(samples, point.corner.name, point.trim, vreg)
         length = STEP_MARGIN * (SKIP + CYCLES + 1) * period + RAMP_NS
         if index == 0:
             length += START_NS
@@ -141,13 +163,13 @@ def dc_job(corner, netlist, header, include):
     return runner.Job(f"dc_{corner.name}", "core_dc.sp.j2", context, data="sweeps.dat", columns=("v-sweep", "current_ua"))
 
 
-def stair_job(point, steps, netlist, header, include):
+def stair_job(point, steps, netlist, header, include, suffix=""):
     context = common(point.corner, netlist, header, include)
     shortest = min(step.period_guess_ns for step in steps)
     context.update(n=point.n, trim=point.trim, lock=point.lock, pwl=pwl(steps), start_ns=START_NS, fdiv_ff=FDIV_LOAD_FF,
                    trim_levels=[corner_level(point.corner, point.trim >> bit & 1) for bit in range(TRIM_BITS)],
                    step_ps=max(1, round(shortest * 1e3 / POINTS_PER_PERIOD)), stop_ns=ring.odd_stop(steps[-1].stop_ns))
-    return runner.Job(f"stair_{point.corner.name}_n{point.n}", "core_stair.sp.j2", context, data="wave.dat",
+    return runner.Job(f"stair_{point.corner.name}_n{point.n}{suffix}", "core_stair.sp.j2", context, data="wave.dat",
                       columns=("time", "freg", "fdiv", "ivreg"))
 
 
@@ -249,6 +271,37 @@ def step_figures(data, steps, vin, stopped_ua):
     return found
 
 
+# Lock bracket
+def next_centre(figures, target_mhz):
+    """None when target_mhz lies within the staircase's F_REG; else the VREG where ln F_REG, extended in a straight line
+    from the two steps nearest the target, reaches it. A staircase that cannot tell stops the module."""
+    steps = sorted(figures, key=lambda each: each.vreg)
+    if len(steps) < 2:
+        raise tables.TableError(f"a staircase of {len(steps)} measured steps cannot place the lock, 2 are needed")
+    if not (math.isfinite(target_mhz) and target_mhz > 0):
+        raise tables.TableError(f"the target F_REG is {target_mhz!r} MHz")
+    for each in steps:
+        if not (math.isfinite(each.vreg) and math.isfinite(each.freg_mhz) and each.freg_mhz > 0):
+            raise tables.TableError(f"the step at VREG {each.vreg:g} V has F_REG {each.freg_mhz!r} MHz")
+    for below, above in zip(steps, steps[1:]):
+        if not (above.vreg > below.vreg and above.freg_mhz > below.freg_mhz):
+            raise tables.TableError(f"F_REG does not rise with VREG: {below.freg_mhz:.3f} MHz at {below.vreg:g} V, "
+                                    f"{above.freg_mhz:.3f} MHz at {above.vreg:g} V")
+
+    if steps[0].freg_mhz <= target_mhz <= steps[-1].freg_mhz:
+        return None
+    low, high = steps[:2] if target_mhz < steps[0].freg_mhz else steps[-2:]
+    slope = math.log(high.freg_mhz / low.freg_mhz) / (high.vreg - low.vreg)
+    return low.vreg + math.log(target_mhz / low.freg_mhz) / slope
+
+
+def span_text(figures, target_mhz):
+    low = min(each.freg_mhz for each in figures)
+    high = max(each.freg_mhz for each in figures)
+    side = "under" if target_mhz < low else "over"
+    return f"{target_mhz:g} MHz lies {side} the staircase ({low:.1f} to {high:.1f} MHz)"
+
+
 # Runs
 class Pool:
     """ngspice runs in parallel, each in its own folder, with their processor time added up."""
@@ -258,6 +311,7 @@ class Pool:
         self.pool = ThreadPoolExecutor(max_workers=workers or 1)
         self.seconds = 0.0
         self.count = 0
+        self.counting = threading.Lock()
 
     def submit(self, job):
         return self.pool.submit(self.run, job)
@@ -265,8 +319,9 @@ class Pool:
     def run(self, job):
         started = time.monotonic()
         result = runner.run_one(job, self.root)
-        self.seconds += result.cpu_seconds
-        self.count += 1
+        with self.counting:
+            self.seconds += result.cpu_seconds
+            self.count += 1
         self.say(f"  {job.name}: {result.cpu_seconds:.1f} core-seconds, {time.monotonic() - started:.1f} s")
         return result
 
@@ -275,7 +330,10 @@ class Pool:
 
 
 def measure_corner(corner, points, netlist, samples, root, header=None, include=None, workers=1, say=print):
-    """Sweeps, staircases and boost period of one corner through dldo_core's ports."""
+    """Sweeps, staircases and boost period of one corner through dldo_core's ports.
+
+    A staircase whose F_REG misses N x F_REF is run again around the estimated lock, up to RECENTRES times.
+    """
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     header = header or kit_header(corner)
@@ -290,7 +348,7 @@ def measure_corner(corner, points, netlist, samples, root, header=None, include=
             raise tables.TableError(f"{corner.name}, N = {point.n} has no expected lock VREG")
         plans[point] = stair(point, samples, corner.vin)
     say(f"{corner.name}: {len(points)} staircases ({', '.join(f'N = {p.n}, TRIM {p.trim}, {len(plans[p])} steps' for p in points)}), "
-        f"{len(tables.ARRAY_BITS) + 1} DC sweeps, one boost run")
+        f"one nested DC sweep of {len(tables.ARRAY_BITS) + 1} columns, one boost run")
 
     pool = Pool(root, workers, say)
     try:
@@ -303,12 +361,31 @@ def measure_corner(corner, points, netlist, samples, root, header=None, include=
         def stopped(vreg):
             return interpolate(grid, columns["off_ua"], vreg)
 
-        for point, future in stair_futures.items():
-            result = future.result()
-            try:
-                found.steps[point] = step_figures(result.data, plans[point], corner.vin, stopped)
-            except tables.TableError as error:
-                raise tables.TableError(f"{result.name}: {error}; see {result.folder}") from None
+        # Check each staircase against its lock and run it again where it misses
+        tries = dict.fromkeys(points, 0)
+        while stair_futures:
+            again = {}
+            for point, future in stair_futures.items():
+                result = future.result()
+                target = point.n * F_REF_MHZ
+                try:
+                    figures = step_figures(result.data, plans[point], corner.vin, stopped)
+                    centre = next_centre(figures, target)
+                except tables.TableError as error:
+                    raise tables.TableError(f"{result.name}: {error}; see {result.folder}") from None
+                found.steps[point] = figures
+                if centre is None:
+                    continue
+                name = f"{corner.name}, N = {point.n}"
+                if tries[point] == RECENTRES:
+                    raise tables.TableError(f"{name}: {span_text(figures, target)} even after {RECENTRES} re-centrings; see {result.folder}")
+                tries[point] += 1
+                say(f"{name}: {span_text(figures, target)}; steps again around {centre:.3f} V")
+                plans[point] = stair(point, samples, corner.vin, centre, RECENTRE_OFFSETS, figures)
+                found.centres[point] = centre
+                again[point] = pool.submit(stair_job(point, plans[point], netlist, header, include, f"_r{tries[point]}"))
+            stair_futures = again
+
         boost = boost_future.result().measures
         found.boost_ns, found.boost_ua = boost["period_ns"], boost["ivin_ua"]
     finally:
@@ -345,7 +422,11 @@ def table_texts(found, netlist, command, source):
 
     replica_rows, level_rows, notes = {}, {}, []
     for point, steps in found.steps.items():
-        notes.append(f"N = {point.n}: TRIM {point.trim}, steps around the window study's lock at {point.lock:.4f} V")
+        if point in found.centres:
+            notes.append(f"N = {point.n}: TRIM {point.trim}, steps re-centred around {found.centres[point]:.4f} V, away from the window "
+                         f"study's lock at {point.lock:.4f} V")
+        else:
+            notes.append(f"N = {point.n}: TRIM {point.trim}, steps around the window study's lock at {point.lock:.4f} V")
         for step in steps:
             replica_rows.setdefault((point.trim, step.vreg), [point.trim, f"{step.vreg:.4f}", f"{step.freg_mhz:.3f}", f"{step.ivreg_ua:.4f}"])
             level_rows.setdefault(step.vreg, [f"{step.vreg:.4f}", f"{step.freg_mhz:.3f}", f"{step.rise_ps:.2f}", f"{step.fall_ps:.2f}"])

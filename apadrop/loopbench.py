@@ -99,7 +99,8 @@ def context(found, point, load_ma, library, ports, header, cout, source):
         current = [on - leak for on, leak in zip(columns[f"{name}_ua"], off)]
         bits.append({"node": f"{name}_v", "pwl": pwl(grid, current, 1e-6)})
     volts, hz = ring_curve(steps, corner.vin)
-    lock_step = min(steps, key=lambda step: abs(step.vreg - point.lock))
+    # Take the shifter's delay at the step whose F_REG lies nearest the lock frequency
+    lock_step = min(steps, key=lambda step: abs(math.log(step.freg_mhz / (point.n * F_REF_MHZ))))
     replica = sorted(steps, key=lambda step: step.vreg)
     return dict(
         corner=corner.name, vin=corner.vin, n=point.n, trim=point.trim, load_ma=f"{load_ma:g}", source=source, header=header, cout=cout,

@@ -16,6 +16,8 @@ class ReplicaPlan:
     period_length_um: float = 0.6
     base_period_stages: int = 0
     margin_width_um: float = 0.15
+    period_load_width_um: float = 0.0
+    period_load_length_um: float = 0.13
 
     def trim_ports(self):
         return [f"TRIM{bit}" for bit in range(self.trim_bits)]
@@ -83,9 +85,18 @@ def _nand3(name, a, b, c, y, wp=0.6, wn=0.6):
     ]
 
 
-def _period_stage(name, a, y, reset_b, length):
-    """Follows a falling input late and a rising reset at once: y = a delayed, or reset."""
-    return _inverter(f"{name}a", a, f"{name[1:]}_mid", 0.15, 0.3, lp=length) + _nand(f"{name}b", reset_b, f"{name[1:]}_mid", y)
+def _period_stage(name, a, y, reset_b, length, load_width=0.0, load_length=0.13):
+    """Follows a falling input late and a rising reset at once: y = a delayed, or reset.
+
+    A pmos gate on VREG loads the slow rising node, so that a drawn device and not the wiring sets the stage's delay.
+    """
+    lines = _inverter(f"{name}a", a, f"{name[1:]}_mid", 0.15, 0.3, lp=length)
+    if not load_width:
+        return lines + _nand(f"{name}b", reset_b, f"{name[1:]}_mid", y)
+
+    # The loaded node drives the upper nmos of the NAND, as the layout draws it
+    lines += _nand(f"{name}b", f"{name[1:]}_mid", reset_b, y)
+    return lines + [_mos(f"{name}c", "VREG", f"{name[1:]}_mid", "VREG", "VREG", "p", load_width, load_length)]
 
 
 def _mux(name, delayed, bypass, y, select, reset_b):
@@ -131,14 +142,16 @@ def schematic(plan, source):
     lines += ["* period chain reset", *_inverter("xreset0", "margin_out", "reset_b", 1.2, 0.6), *_inverter("xreset1", "margin_out", "reset_b", 1.2, 0.6)]
     node = "margin_out"
     for index in range(plan.base_period_stages):
-        lines += _period_stage(f"xbase{index}", node, f"base{index}", "reset_b", plan.period_length_um)
+        lines += _period_stage(f"xbase{index}", node, f"base{index}", "reset_b", plan.period_length_um, plan.period_load_width_um,
+                               plan.period_load_length_um)
         node = f"base{index}"
 
     lines.append("* period stages selected by TRIM")
     for bit in range(plan.trim_bits):
         start = node
         for index in range(2**bit):
-            lines += _period_stage(f"xtrim{bit}_{index}", node, f"trim{bit}_{index}", "reset_b", plan.period_length_um)
+            lines += _period_stage(f"xtrim{bit}_{index}", node, f"trim{bit}_{index}", "reset_b", plan.period_length_um,
+                                   plan.period_load_width_um, plan.period_load_length_um)
             node = f"trim{bit}_{index}"
         output = "period_out" if bit == plan.trim_bits - 1 else f"trimout{bit}"
         lines += _mux(f"xmux{bit}", node, start, output, f"TRIM{bit}", "reset_b")
@@ -157,6 +170,8 @@ def layout_parameters(plan, source):
         f"margin_length_um = {plan.margin_length_um}",
         f"period_length_um = {plan.period_length_um}",
         f"margin_width_um = {plan.margin_width_um}",
+        f"period_load_width_um = {plan.period_load_width_um}",
+        f"period_load_length_um = {plan.period_load_length_um}",
         f"column_cells = {COLUMN}",
     ]) + "\n"
 

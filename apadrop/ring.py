@@ -32,18 +32,25 @@ class Sample:
 
 
 # A replica run carries no VIN, because the replica runs from VREG alone
-Run = namedtuple("Run", "process temp vreg code")
+EXTRACTED = "extracted"
+SCHEMATIC = "schematic"
+Run = namedtuple("Run", "process temp vreg code view", defaults=(EXTRACTED,))
 
 
-def corner_name(process, temp):
-    return f"{process}_{temp:g}C".replace("-", "m")
+def corner_name(process, temp, view=EXTRACTED):
+    name = f"{process}_{temp:g}C".replace("-", "m")
+    return name if view == EXTRACTED else f"{name}_{view}"
+
+
+def view_of(point):
+    return point.get("view", EXTRACTED)
 
 
 def corners(points):
-    """Points grouped by (process, temp), in the order of their first point."""
+    """Points grouped by (process, temp, view), in the order of their first point."""
     groups = {}
     for point in points:
-        groups.setdefault((point["process"], point["temp"]), []).append(point)
+        groups.setdefault((point["process"], point["temp"], view_of(point)), []).append(point)
     return groups
 
 
@@ -61,7 +68,7 @@ def ring_job(spec, plan, point, vreg, code, includes, files, stop_ns, tag=""):
         stage_nodes=stage_nodes(plan), netlist_id=hashlib.sha1("".join(files.values()).encode()).hexdigest(),
     )
     measures = ("freg_mhz", "margin_pct", "read_pct", *[f"stage{index}_pct" for index in range(plan.margin_stages)])
-    name = f"{tag}{corner_name(point['process'], point['temp'])}_v{vreg * 1e4:.0f}_t{code}"
+    name = f"{tag}{corner_name(point['process'], point['temp'], view_of(point))}_v{vreg * 1e4:.0f}_t{code}"
     return runner.Job(name, "replica_ring.sp.j2", context, measures=measures, files=files)
 
 
@@ -78,6 +85,10 @@ def stop_for(period_ns, spec):
     return min(MAX_STOP_NS, math.ceil(1.3 * cycles * period_ns + 2))
 
 
+def place(run):
+    return run.process, run.temp, run.view
+
+
 def odd_stop(stop_ns):
     # ngspice 45 can end a run of this ring with "timestep too small" exactly at a stop time on the step grid.
     return stop_ns + 0.37
@@ -88,11 +99,13 @@ class RingRuns:
 
     Called with a list of Run and a stage name, it returns one Sample per Run, in order. A run whose measure window
     ends too early runs again twice as long, at most three times. The stop time comes from the periods of earlier runs.
+    netlist is the replica's netlist text, or a dict of them by view.
     """
 
     def __init__(self, spec, plan, netlist, root, say=print, workers=None):
         self.spec, self.plan, self.root, self.say, self.workers = spec, plan, Path(root), say, workers
-        self.files = {"replica.spice": netlist}
+        netlists = netlist if isinstance(netlist, dict) else {EXTRACTED: netlist}
+        self.files = {view: {"replica.spice": text} for view, text in netlists.items()}
         self.periods = {}
         self.launched = 0
         self.reused = 0
@@ -100,12 +113,12 @@ class RingRuns:
     def period_guess(self, run):
         """Period in ns from earlier runs: by code at the same VREG, else from the same code at a lower VREG."""
         same_vreg = sorted((key.code, period) for key, period in self.periods.items()
-                           if key[:2] == run[:2] and abs(key.vreg - run.vreg) < 1e-9)
+                           if place(key) == place(run) and abs(key.vreg - run.vreg) < 1e-9)
         if len(same_vreg) >= 2 and same_vreg[0][0] != same_vreg[-1][0]:
             (low_code, low), (high_code, high) = same_vreg[0], same_vreg[-1]
             return low + (high - low) * (run.code - low_code) / (high_code - low_code)
         slower = [(key.vreg, period) for key, period in self.periods.items()
-                  if key[:2] == run[:2] and key.code == run.code and key.vreg <= run.vreg]
+                  if place(key) == place(run) and key.code == run.code and key.vreg <= run.vreg]
         return max(slower)[1] if slower else None
 
     def __call__(self, wanted, stage):
@@ -118,7 +131,9 @@ class RingRuns:
                 guess = self.period_guess(run)
                 stop = FIRST_STOP_NS if guess is None else stop_for(guess, self.spec)
                 stop = min(MAX_STOP_NS, stop * 2**attempt)
-                job = ring_job(self.spec, self.plan, run._asdict(), run.vreg, run.code, ["replica.spice"], self.files, stop,
+                if run.view not in self.files:
+                    raise StudyError(f"no {run.view} netlist for {corner_name(run.process, run.temp)}")
+                job = ring_job(self.spec, self.plan, run._asdict(), run.vreg, run.code, ["replica.spice"], self.files[run.view], stop,
                                tag=f"{stage}{attempt}_")
                 jobs.append(job)
                 keys[job.name] = run
@@ -131,7 +146,8 @@ class RingRuns:
             results, failures = run_tolerant(jobs, self.root, self.say, self.workers)
             for name, result in results.items():
                 run = keys[name]
-                found[run] = to_sample(corner_name(run.process, run.temp), run.vreg, run.code, result.measures, self.plan.margin_stages)
+                found[run] = to_sample(corner_name(run.process, run.temp, run.view), run.vreg, run.code, result.measures,
+                                       self.plan.margin_stages)
                 self.periods[run] = 1e3 / found[run].freg_mhz
             broken = [error for error in failures.values() if " rise=" not in error and " fall=" not in error and "out of interval" not in error]
             if broken:
@@ -139,7 +155,7 @@ class RingRuns:
             pending = [keys[name] for name in sorted(failures)]
         if pending:
             run = pending[0]
-            raise StudyError(f"{len(pending)} runs gave no period within {MAX_STOP_NS} ns, first {corner_name(run.process, run.temp)} "
+            raise StudyError(f"{len(pending)} runs gave no period within {MAX_STOP_NS} ns, first {corner_name(run.process, run.temp, run.view)} "
                              f"at {run.vreg} V, TRIM {run.code}")
         return [found[run] for run in wanted]
 
@@ -150,7 +166,7 @@ def run_batch(runs, wanted, stage):
     if len(samples) != len(wanted):
         raise StudyError(f"{len(wanted)} replica runs asked for, {len(samples)} samples came back")
     for run, sample in zip(wanted, samples):
-        where = f"{corner_name(run.process, run.temp)} at {run.vreg} V, TRIM {run.code}"
+        where = f"{corner_name(run.process, run.temp, run.view)} at {run.vreg} V, TRIM {run.code}"
         values = [sample.vreg, sample.freg_mhz, sample.margin_pct, sample.read_pct, sample.stage_pct]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) or sample.freg_mhz <= 0:
             raise StudyError(f"{where}: measurement out of range {sample}")
@@ -173,11 +189,11 @@ def measure(spec, plan, netlist, root, codes=None, points=None, say=print, grid=
     groups = corners(points)
 
     # Run each process and temperature once
-    places = [(process, temp, vreg) for (process, temp), members in groups.items()
+    places = [(process, temp, vreg, view) for (process, temp, view), members in groups.items()
               for vreg in grid if vreg <= max(point["vin"] for point in members) + 1e-9]
     ends = sorted({min(codes), max(codes)})
-    first = [Run(*place, code) for place in places for code in ends]
-    rest = [Run(*place, code) for place in places for code in codes if code not in ends]
+    first = [Run(process, temp, vreg, code, view) for process, temp, vreg, view in places for code in ends]
+    rest = [Run(process, temp, vreg, code, view) for process, temp, vreg, view in places for code in codes if code not in ends]
     say(f"window study: {len(first) + len(rest)} replica runs at {len(groups)} process and temperature corners "
         f"for {len(points)} points")
     found = dict(zip(first, run_batch(runs, first, "end")))
@@ -186,7 +202,7 @@ def measure(spec, plan, netlist, root, codes=None, points=None, say=print, grid=
     # Hand every point the samples of its corner
     samples = []
     for run, sample in found.items():
-        for point in groups[(run.process, run.temp)]:
+        for point in groups[(run.process, run.temp, run.view)]:
             samples.append(dataclasses.replace(sample, point=point["name"]))
     return samples
 
@@ -232,7 +248,8 @@ def run_tolerant(jobs, root, say, workers=None):
 def load_plan(spec, margin_stages):
     settings = spec["replica"]
     return replica.ReplicaPlan(margin_stages, settings["trim_bits"], settings["margin_length_um"], settings["period_length_um"],
-                               settings["base_period_stages"], settings["margin_width_um"])
+                               settings["base_period_stages"], settings["margin_width_um"], settings["period_load_width_um"],
+                               settings["period_load_length_um"])
 
 
 def netlist_text(plan, spec, cell_netlist):

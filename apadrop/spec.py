@@ -70,6 +70,8 @@ SCHEMA = {
         "period_length_um": Key(float, 0.13, 2.0),
         "margin_width_um": Key(float, 0.15, 2.0),
         "base_period_stages": Key(int, 0, 16),
+        "period_load_width_um": Key(float, 0.0, 2.0),
+        "period_load_length_um": Key(float, 0.13, 2.0),
         "margin_min_pct": Key(float, 0.0, 100.0),
         "margin_max_pct": Key(float, 0.0, 100.0),
         "stage_min_pct": Key(float, 0.0, 100.0),
@@ -183,6 +185,8 @@ def _check_relations(spec):
     replica = spec["replica"]
     if not replica["margin_min_pct"] < replica["margin_max_pct"]:
         raise SpecError("replica.margin_min_pct: must lie under replica.margin_max_pct")
+    if 0 < replica["period_load_width_um"] < 0.15:
+        raise SpecError("replica.period_load_width_um: must be 0 (no load) or at least the model's 0.15 um")
     grid = replica["vreg_grid"]
     if any(low >= high for low, high in zip(grid, grid[1:])):
         raise SpecError("replica.vreg_grid: must rise strictly")

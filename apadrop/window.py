@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .ring import Run, StudyError, corner_name, corners, load_plan, measure, run_batch
+from .ring import EXTRACTED, Run, StudyError, corner_name, corners, load_plan, measure, run_batch, view_of
 
 TOLERANCE = 0.01
 MAX_SEARCH_RUNS = 6
@@ -109,11 +109,19 @@ def evaluate(samples, spec, codes):
 
 
 def rank(locks, members, settings):
-    """Sort key of one code: the points that do not lock, then the misses, then the least slack."""
+    """Sort key of one code: the points that do not lock, then the VREG misses, then either all misses and the least
+    slack of the points that lock, or, where some point lies outside the window, that slack before the other misses.
+
+    A VREG miss comes first because the regulation window is a binding row of both views, while the margin limits
+    are the study's own bounds for the read margin rows. Among codes that leave a point outside, the one that leaves
+    it nearest the window ranks first.
+    """
     unlocked = sum(lock.vreg is None for lock in locks)
+    outside = sum(problem.startswith("VREG ") for lock in locks for problem in lock.problems)
     problems = sum(len(lock.problems) for lock in locks)
-    worst = min(slack(lock, point["vin"], settings) for lock, point in zip(locks, members))
-    return unlocked, problems, -worst
+    slacks = [slack(lock, point["vin"], settings) for lock, point in zip(locks, members) if lock.vreg is not None]
+    worst = min(slacks) if slacks else -math.inf
+    return unlocked, outside, 0 if outside else problems, -worst, problems
 
 
 def ranking(table, spec, codes):
@@ -158,6 +166,7 @@ class Search:
     retained: str = ""
     samples: list = field(default_factory=list)
     lock: Lock = None
+    view: str = EXTRACTED
 
     def next_vreg(self):
         (low_vreg, low_residual), (high_vreg, high_residual) = self.low, self.high
@@ -195,20 +204,20 @@ class Search:
             self.retained = "low"
 
     def locked(self, sample, problems):
-        return Lock(corner_name(self.process, self.temp), sample.vreg, sample.margin_pct, sample.read_pct, sample.stage_pct,
+        return Lock(corner_name(self.process, self.temp, self.view), sample.vreg, sample.margin_pct, sample.read_pct, sample.stage_pct,
                     problems, sample.freg_mhz, self.target_mhz, len(self.samples))
 
 
-def start_search(samples, process, temp, code, target_mhz):
+def start_search(samples, process, temp, code, target_mhz, view=EXTRACTED):
     """A search from the grid samples of one corner and code; a target outside the curve gives its lock at once."""
-    search = Search(process, temp, code, target_mhz)
+    search = Search(process, temp, code, target_mhz, view=view)
     try:
         ends = bracket(samples, target_mhz)
     except StudyError as error:
-        search.lock = Lock(corner_name(process, temp), problems=[str(error)], target_mhz=target_mhz)
+        search.lock = Lock(corner_name(process, temp, view), problems=[str(error)], target_mhz=target_mhz)
         return search
     if ends is None:
-        search.lock = Lock(corner_name(process, temp), problems=[outside(samples, target_mhz)], target_mhz=target_mhz)
+        search.lock = Lock(corner_name(process, temp, view), problems=[outside(samples, target_mhz)], target_mhz=target_mhz)
         return search
     low, high = ends
     search.low = (low.vreg, math.log(low.freg_mhz / target_mhz))
@@ -218,7 +227,8 @@ def start_search(samples, process, temp, code, target_mhz):
 
 
 def refine(spec, samples, wanted, runs, say=print):
-    """Lock points of wanted, a list of (process, temp, TRIM, target MHz), found by runs of the replica.
+    """Lock points of wanted, a list of (process, temp, TRIM, target MHz) with the view last where it is not the extracted one,
+    found by runs of the replica.
 
     Every search starts at the VREG interpolated from the grid samples, and the searches run side by side, one batch
     of runs per step. Returns the Search of every key, whose lock is that of its last run.
@@ -226,15 +236,18 @@ def refine(spec, samples, wanted, runs, say=print):
     groups = corners(spec["replica"]["point"])
     searches = {}
     for key in dict.fromkeys(wanted):
-        process, temp, code, target_mhz = key
-        points = curve(samples, groups[(process, temp)][0]["name"], code)
-        searches[key] = start_search(points, *key)
+        process, temp, code, target_mhz, *rest = key
+        view = rest[0] if rest else EXTRACTED
+        if (process, temp, view) not in groups:
+            raise StudyError(f"no point at {corner_name(process, temp, view)}")
+        points = curve(samples, groups[(process, temp, view)][0]["name"], code)
+        searches[key] = start_search(points, process, temp, code, target_mhz, view)
 
     for step in range(MAX_SEARCH_RUNS):
         active = [search for search in searches.values() if search.lock is None]
         if not active:
             break
-        batch = [Run(search.process, search.temp, search.next_vreg(), search.code) for search in active]
+        batch = [Run(search.process, search.temp, search.next_vreg(), search.code, search.view) for search in active]
         say(f"refinement step {step + 1}: {len(batch)} runs")
         for search, sample in zip(active, run_batch(runs, batch, "fine")):
             search.take(sample)
@@ -278,7 +291,7 @@ def refine_choice(spec, samples, table, codes, runs, say=print):
             code = codes_ranked[turn]
             done.append(code)
             picks.append((process, n, code))
-            wanted += [(process, temp, code, n * f_ref) for (corner_process, temp) in groups if corner_process == process]
+            wanted += [(process, temp, code, n * f_ref, view) for (corner_process, temp, view) in groups if corner_process == process]
         if not wanted:
             break
         say(f"refinement of code {turn + 1} of {MAX_CODES_REFINED}: {len(picks)} (process, N) pairs, {len(wanted)} lock points")
@@ -288,7 +301,7 @@ def refine_choice(spec, samples, table, codes, runs, say=print):
         for process, n, code in picks:
             for point in settings["point"]:
                 if point["process"] == process:
-                    lock = searches[(process, point["temp"], code, n * f_ref)].lock
+                    lock = searches[(process, point["temp"], code, n * f_ref, view_of(point))].lock
                     copy = dataclasses.replace(lock, point=point["name"], problems=list(lock.problems))
                     refined[(point["name"], n, code)] = judge(copy, point["vin"], settings)
 

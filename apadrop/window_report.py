@@ -5,7 +5,7 @@ import io
 import time
 from pathlib import Path
 
-from .ring import RingRuns, Sample, StudyError, corners, measure
+from .ring import EXTRACTED, SCHEMATIC, RingRuns, Sample, StudyError, corners, measure, view_of
 from .window import MAX_CODES_REFINED, MAX_SEARCH_RUNS, TOLERANCE, choose_trim, evaluate, refine_choice
 
 def samples_csv(samples, header):
@@ -23,11 +23,10 @@ def refinement_csv(searches, header):
     out = io.StringIO()
     out.write(f"# {header}\n")
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["process", "temp", "trim", "target_mhz", "run", "vreg", "freg_mhz", "margin_pct", "read_pct", "least_stage_pct"])
-    for key in sorted(searches):
-        search = searches[key]
+    writer.writerow(["view", "process", "temp", "trim", "target_mhz", "run", "vreg", "freg_mhz", "margin_pct", "read_pct", "least_stage_pct"])
+    for search in sorted(searches.values(), key=lambda item: (item.view, item.process, item.temp, item.code, item.target_mhz)):
         for number, sample in enumerate(search.samples, start=1):
-            writer.writerow([search.process, f"{search.temp:g}", search.code, f"{search.target_mhz:g}", number, f"{sample.vreg:.4f}",
+            writer.writerow([search.view, search.process, f"{search.temp:g}", search.code, f"{search.target_mhz:g}", number, f"{sample.vreg:.4f}",
                              f"{sample.freg_mhz:.2f}", f"{sample.margin_pct:.2f}", f"{sample.read_pct:.2f}", f"{sample.stage_pct:.2f}"])
     return out.getvalue()
 
@@ -59,6 +58,7 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
     settings, f_ref = spec["replica"], spec["reference"]["f_ref_mhz"]
     choice = refinement.choice
     codes = sorted({sample.code for sample in samples})
+    views = {view_of(point) for point in settings["point"]}
     groups = corners(settings["point"])
     spent = f"The study took {effort['seconds']:.0f} s of wall time and {effort['grid'] + effort['refinement']} replica runs, " \
             f"{effort['grid']} on the grid and {effort['refinement']} in the refinement"
@@ -69,7 +69,8 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
         "# Replica regulation window",
         "",
         f"Every figure below comes from `{command}` ({source}). The replica has M = {plan.margin_stages} margin stages "
-        f"of L = {plan.margin_length_um:g} um and {plan.trim_bits} TRIM bits selecting 0 to {2 ** plan.trim_bits - 1} period stages of L = {plan.period_length_um:g} um.",
+        f"of L = {plan.margin_length_um:g} um and {plan.trim_bits} TRIM bits selecting 0 to {2 ** plan.trim_bits - 1} period stages of L = {plan.period_length_um:g} um"
+        + (f", each loaded by a pmos gate of {plan.period_load_width_um:g} x {plan.period_load_length_um:g} um." if plan.period_load_width_um else "."),
         f"A lock point must lie between {settings['vreg_floor'] + settings['ripple_allowance']:.2f} V and VIN - {settings['headroom'] + settings['ripple_allowance']:.2f} V, "
         f"with a read margin between {settings['margin_min_pct']:g} and {settings['margin_max_pct']:g} % of the period and every margin stage at {settings['stage_min_pct']:g} % or more.",
         "",
@@ -79,7 +80,9 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
         f"Each search starts at the interpolated VREG and moves by regula falsi in log f (Illinois variant) inside the grid samples that bracket N x F_REF, "
         f"until F_REG is within {100 * TOLERANCE:g} % of N x F_REF or {MAX_SEARCH_RUNS} runs have been made. "
         f"Every figure of a refined lock point is taken from its last run. Where a refined point misses, the next code in rank is refined, "
-        f"up to {MAX_CODES_REFINED} codes per process and N, and the table takes the best refined code.",
+        f"up to {MAX_CODES_REFINED} codes per process and N, and the table takes the best refined code."
+        + (" Every point is run on the extracted replica and on its schematic, and one TRIM table is chosen for both, so a code is ranked "
+           "by the misses and the least slack of both views." if len(views) > 1 else ""),
         "",
         f"{spent}. You can find the grid samples in samples.csv and every refinement run in refinement.csv beside this report.",
         "",
@@ -91,46 +94,54 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
     for process in sorted({process for process, _ in choice}):
         lines.append(f"| {process} | " + " | ".join(str(choice[(process, n)]) for n in spec["reference"]["n"]) + " |")
 
-    # List the refined lock points
-    lines += ["", "## Lock points at the table's TRIM", "",
-              "Grid VREG is the interpolated lock point. Every other figure comes from the last run of the search.", "",
-              "| Point | N | TRIM | Grid VREG (V) | Lock VREG (V) | F_REG (MHz) | Target (MHz) | Runs | Read margin (%) | Least margin stage (%) | Read path (%) | Misses |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for point in settings["point"]:
-        for n in spec["reference"]["n"]:
-            code = choice[(point["process"], n)]
-            lock, grid = refinement.table[(point["name"], n, code)], table[(point["name"], n, code)]
-            start = "-" if grid.vreg is None else f"{grid.vreg:.3f}"
-            if lock.vreg is None:
-                figures = f"- | - | {n * f_ref:g} | {lock.runs} | - | - | -"
-            else:
-                figures = (f"{lock.vreg:.4f} | {lock.freg_mhz:.1f} | {lock.target_mhz:g} | {lock.runs} | {lock.margin_pct:.1f} | "
-                           f"{lock.stage_pct:.1f} | {lock.read_pct:.1f}")
-            lines.append(f"| {point['name']} | {n} | {code} | {start} | {figures} | {'; '.join(lock.problems) or 'none'} |")
+    # List the refined lock points of each view
+    for view, heading in ((EXTRACTED, "## Lock points at the table's TRIM"), (SCHEMATIC, "## Schematic lock points at the table's TRIM")):
+        members = [point for point in settings["point"] if view_of(point) == view]
+        if not members:
+            continue
+        lines += ["", heading, "",
+                  "Grid VREG is the interpolated lock point. Every other figure comes from the last run of the search.", "",
+                  "| Point | N | TRIM | Grid VREG (V) | Lock VREG (V) | F_REG (MHz) | Target (MHz) | Runs | Read margin (%) | Least margin stage (%) | Read path (%) | Misses |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for point in members:
+            for n in spec["reference"]["n"]:
+                code = choice[(point["process"], n)]
+                lock, grid = refinement.table[(point["name"], n, code)], table[(point["name"], n, code)]
+                start = "-" if grid.vreg is None else f"{grid.vreg:.3f}"
+                if lock.vreg is None:
+                    figures = f"- | - | {n * f_ref:g} | {lock.runs} | - | - | -"
+                else:
+                    figures = (f"{lock.vreg:.4f} | {lock.freg_mhz:.1f} | {lock.target_mhz:g} | {lock.runs} | {lock.margin_pct:.1f} | "
+                               f"{lock.stage_pct:.1f} | {lock.read_pct:.1f}")
+                lines.append(f"| {point['name']} | {n} | {code} | {start} | {figures} | {'; '.join(lock.problems) or 'none'} |")
 
     lines += ["", "## Codes refined", "", "| Process | N | Codes in rank order | Chosen |", "|---|---|---|---|"]
     for (process, n), done in sorted(refinement.tried.items()):
         lines.append(f"| {process} | {n} | {', '.join(str(code) for code in done)} | {choice[(process, n)]} |")
 
     # Let the first point stand for its corner
-    names = {members[0]["name"]: (process, temp, members) for (process, temp), members in groups.items()}
+    names = {members[0]["name"]: (process, temp, view, members) for (process, temp, view), members in groups.items()}
     fastest = []
     for name in names:
         own = [sample for sample in samples if sample.point == name and sample.code == min(codes)]
         if own:
             fastest.append(max(own, key=lambda sample: sample.vreg))
-    lines += ["", "## Highest F_REG", "", "| Process | Temperature (C) | VREG (V) | TRIM | F_REG (MHz) | Period (ns) |", "|---|---|---|---|---|---|"]
-    for sample in sorted(fastest, key=lambda item: -item.freg_mhz)[:3]:
-        process, temp, _ = names[sample.point]
-        lines.append(f"| {process} | {temp:g} | {sample.vreg:.2f} | {sample.code} | {sample.freg_mhz:.1f} | {1e3 / sample.freg_mhz:.3f} |")
+    lines += ["", "## Highest F_REG", "", "| View | Process | Temperature (C) | VREG (V) | TRIM | F_REG (MHz) | Period (ns) |",
+              "|---|---|---|---|---|---|---|"]
+    for view in (EXTRACTED, SCHEMATIC):
+        own = [sample for sample in fastest if names[sample.point][2] == view]
+        for sample in sorted(own, key=lambda item: -item.freg_mhz)[:3]:
+            process, temp, _, _ = names[sample.point]
+            lines.append(f"| {view} | {process} | {temp:g} | {sample.vreg:.2f} | {sample.code} | {sample.freg_mhz:.1f} | {1e3 / sample.freg_mhz:.3f} |")
 
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in refinement.misses] or ["None."]
 
     lines += ["", "## f(VREG) tables", "", "F_REG in MHz on the grid at each TRIM code (rows) and VREG (columns).", ""]
-    for name, (process, temp, members) in names.items():
+    for name, (process, temp, view, members) in names.items():
         grid = sorted({sample.vreg for sample in samples if sample.point == name})
-        lines += [f"### {process}, {temp:g} C ({', '.join(point['name'] for point in members)})", "",
+        title = f"{process}, {temp:g} C" + ("" if view == EXTRACTED else f", {view}")
+        lines += [f"### {title} ({', '.join(point['name'] for point in members)})", "",
                   "| TRIM | " + " | ".join(f"{vreg:.2f} V" for vreg in grid) + " |", "|---|" + "---|" * len(grid)]
         for code in codes:
             row = {sample.vreg: sample.freg_mhz for sample in samples if sample.point == name and sample.code == code}
@@ -139,21 +150,38 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
     return "\n".join(lines) + "\n"
 
 
-def study(spec, plan, netlist, root, out, source, command, say=print, runs=None, workers=None):
+def with_views(spec, views):
+    """A copy of spec whose replica points stand once for each view; a point of a view other than the extracted one is
+    named after it, as in "tt_1p20V_27C (schematic)"."""
+    points = []
+    for view in views:
+        for point in spec["replica"]["point"]:
+            name = point["name"] if view == EXTRACTED else f"{point['name']} ({view})"
+            points.append(dict(point, name=name, view=view))
+    return dict(spec, replica=dict(spec["replica"], point=points))
+
+
+def study(spec, plan, netlist, root, out, source, command, say=print, runs=None, workers=None, codes=None):
     """Measure, choose the TRIM table on refined lock points and write runs/window/; returns the choice and the misses.
 
-    runs stands in for the ngspice runs of the replica (see RingRuns) when it is given.
+    netlist is the replica's netlist text, or a dict of them by view, in which case every point is judged in every view
+    and one TRIM table is chosen for all of them. runs stands in for the ngspice runs of the replica (see RingRuns) when
+    it is given.
     """
     started = time.monotonic()
+    if isinstance(netlist, dict):
+        if not netlist or any(view not in (EXTRACTED, SCHEMATIC) for view in netlist):
+            raise StudyError(f"views {', '.join(netlist) or 'none'}: the study knows {EXTRACTED} and {SCHEMATIC}")
+        spec = with_views(spec, list(netlist))
     runs = RingRuns(spec, plan, netlist, root, say, workers) if runs is None else runs
-    samples = measure(spec, plan, netlist, root, say=say, runs=runs)
+    codes = list(plan.codes()) if codes is None else list(codes)
+    samples = measure(spec, plan, netlist, root, codes=codes, say=say, runs=runs)
     folder = Path(out) / "runs" / "window"
     folder.mkdir(parents=True, exist_ok=True)
     header = f"generated by {command}; {source}"
     (folder / "samples.csv").write_text(samples_csv(samples, header))
 
     # Rank on the grid, then refine
-    codes = list(plan.codes())
     table = evaluate(samples, spec, codes)
     first, _ = choose_trim(table, spec, codes)
     say("TRIM codes from the grid: " + ", ".join(f"{process} N = {n}: {code}" for (process, n), code in first.items()))

@@ -12,8 +12,8 @@ FOLDER = os.path.dirname(os.path.abspath(__file__))
 if FOLDER not in sys.path:
     sys.path.insert(0, FOLDER)
 from canvas import LAYERS, um
-from gates import (ACTIV_SPACE, COLUMN_PITCH, LINE, LINE_END, N_BAR, P_BAR, RAIL, STRAP, TRACKS, VIA, VREG_RAIL, GateLibrary,
-                   GateRows, column_of, snapshot)
+from gates import (ACTIV_SPACE, COLUMN_PITCH, HIGH, JOG, LINE, LINE_END, N_BAR, N_TOP, P_BAR, P_BOT, PIN_PAD, RAIL, STRAP, TRACKS,
+                   VIA, VREG_RAIL, GateLibrary, GateRows, column_of, snapshot)
 
 # Rows
 ROWS = 2
@@ -28,6 +28,51 @@ class ReplicaGates(GateLibrary):
         gate.tie(pmos.left, "VREG")
         gate.pad("a", column_of(pmos.left), poly)
         gate.output("y", [pmos.right])
+
+    def loaded_inverter(self, gate, lp, load_width, load_length):
+        # An inverter whose output carries a pmos gate on VREG, joined inside the gate
+        pmos, nmos, poly = gate.slot(0, (150, lp), (300, 130))
+        gate.tie(pmos.left, "VREG")
+        gate.tie(nmos.left, "VSS")
+        gate.pad("a", column_of(min(pmos.left, nmos.left, key=lambda b: b.left)), poly)
+        self.load_on(gate, [pmos.right, nmos.right], load_width, load_length)
+
+    def stage(self, gate, lp, load_width, load_length):
+        # A NAND of the stage input and the reset, then the loaded inverter of the next stage
+        # The NAND's output runs to the inverter along the jog lane, so the fast node has no routed wire.
+        pa, na, poly_a = gate.slot(0, (300, 130), (300, 130))
+        pb, nb, poly_b = gate.slot(gate.width + ACTIV_SPACE, (300, 130), (300, 130))
+        gate.tie(pa.left, "VREG")
+        gate.tie(pb.right, "VREG")
+        gate.tie(nb.right, "VSS")
+        gate.bar(na.right, nb.left, N_BAR)
+        gate.bar(pa.right, pb.left, P_BAR)
+        gate.pad("a", column_of(na.left), poly_a)
+        gate.pad("reset", column_of(pb.right), poly_b)
+
+        pmos, nmos, poly = gate.slot(gate.width + ACTIV_SPACE, (150, lp), (300, 130))
+        gate.tie(pmos.left, "VREG")
+        gate.tie(nmos.left, "VSS")
+        inner = column_of(min(pmos.left, nmos.left, key=lambda b: b.left))
+        gate.pad("inner", inner, poly)
+        del gate.pins["inner"]
+        canvas = gate.canvas
+        canvas.box("Metal1", na.left.left, N_TOP - 100, na.left.right, JOG[1])
+        canvas.box("Metal1", na.left.left, JOG[0], inner + 80, JOG[1])
+        canvas.box("Metal1", pa.right.left, JOG[0], pa.right.right, P_BOT + 100)
+        canvas.box("Metal1", inner - 80, JOG[0], inner + 80, HIGH)
+        self.load_on(gate, [pmos.right, nmos.right], load_width, load_length)
+
+    def load_on(self, gate, drains, width, length):
+        # Join the drains, place the pmos load beside them and run the output to its gate at the pad height
+        left = min(strip.left for strip in drains)
+        right = max(strip.right for strip in drains)
+        gate.canvas.box("Metal1", left, N_TOP - 100, right, P_BOT + 100)
+        load, _, poly = gate.slot(gate.width + ACTIV_SPACE, (width, length))
+        gate.tie(load.left, "VREG")
+        gate.tie(load.right, "VREG")
+        gate.pad("y", column_of(load.left), poly)
+        gate.canvas.box("Metal1", left, HIGH - PIN_PAD[1] // 2, column_of(load.left), HIGH + PIN_PAD[1] // 2)
 
     def ring_gate(self, gate):
         # Place the period, margin and enable slots
@@ -60,6 +105,8 @@ def gate_list(params):
     margin_length = um(params["margin_length_um"])
     margin_width = um(params["margin_width_um"])
     period_length = um(params["period_length_um"])
+    load_width = um(params["period_load_width_um"])
+    load_length = um(params["period_load_length_um"])
     gates = []
 
     def inverter(a, y, wp, wn, lp=130, ln=130):
@@ -68,9 +115,20 @@ def gate_list(params):
     def nand(a, b, y, width=300):
         gates.append((("nand", width), {"a": a, "b": b, "y": y}))
 
-    def period_stage(name, a, y):
-        inverter(a, f"{name}_mid", 150, 300, lp=period_length)
-        nand("reset_b", f"{name}_mid", y)
+    def period_chain(prefix, a, count):
+        # The stages' NAND and the next stage's inverter share a gate, so only the loaded nodes are routed
+        if not load_width:
+            for index in range(count):
+                inverter(a, f"{prefix}_{index}_mid", 150, 300, lp=period_length)
+                nand("reset_b", f"{prefix}_{index}_mid", f"{prefix}_{index}")
+                a = f"{prefix}_{index}"
+            return a
+        gates.append((("loaded_inverter", period_length, load_width, load_length), {"a": a, "y": f"{prefix}_0_mid"}))
+        for index in range(count - 1):
+            gates.append((("stage", period_length, load_width, load_length),
+                          {"a": f"{prefix}_{index}_mid", "reset": "reset_b", "y": f"{prefix}_{index + 1}_mid"}))
+        nand(f"{prefix}_{count - 1}_mid", "reset_b", f"{prefix}_{count - 1}")
+        return f"{prefix}_{count - 1}"
 
     # Read the bit line
     gates.append((("precharge", 1000), {"a": "FREG", "y": "rbl"}))
@@ -90,14 +148,11 @@ def gate_list(params):
 
     # Add the base and trimmed period stages
     node = "margin_out"
-    for index in range(base_stages):
-        period_stage(f"base{index}", node, f"base{index}")
-        node = f"base{index}"
+    if base_stages:
+        node = period_chain("base", node, base_stages)
     for bit in range(trim_bits):
         start = node
-        for index in range(2**bit):
-            period_stage(f"trim{bit}_{index}", node, f"trim{bit}_{index}")
-            node = f"trim{bit}_{index}"
+        node = period_chain(f"trim{bit}", node, 2**bit)
         output = "period_out" if bit == trim_bits - 1 else f"trimout{bit}"
         inverter(f"TRIM{bit}", f"mux{bit}_select_b", 300, 150)
         nand(node, f"TRIM{bit}", f"mux{bit}_delayed_b", 600)
@@ -156,6 +211,8 @@ def outline(layout, cell):
 
 
 class Replica(GateRows):
+    jumpers = True
+
     def __init__(self, layout, top, params, folder):
         ports = ["EN", *(f"TRIM{bit}" for bit in range(int(params["trim_bits"]))), "FREG"]
         super().__init__(layout, top, ReplicaGates(layout, top.name), ports)
@@ -252,7 +309,8 @@ class Replica(GateRows):
 def read_params(path):
     with open(path, "rb") as handle:
         params = tomllib.load(handle)
-    need = ("margin_stages", "trim_bits", "base_period_stages", "margin_length_um", "period_length_um", "column_cells")
+    need = ("margin_stages", "trim_bits", "base_period_stages", "margin_length_um", "period_length_um", "period_load_width_um",
+            "period_load_length_um", "column_cells")
     missing = [key for key in need if key not in params]
     if missing:
         raise KeyError(f"{path} lacks {missing}")

@@ -250,6 +250,7 @@ class GateLibrary:
 class GateRows:
     # The upper rail is named VREG in every row; a cell fed from VIN labels its strap VIN
     upper_supply = "VREG"
+    jumpers = False
 
     def __init__(self, layout, top, library, ports):
         self.layout, self.top = layout, top
@@ -348,9 +349,16 @@ class GateRows:
     def route(self, column, left_edge):
         canvas = self.canvas
 
+        # Join each net whose pins are neighbours in one row by a Metal2 jumper at the pad height
+        jumpered = self.jumper_nets(column) if self.jumpers else set()
+        for net in sorted(jumpered):
+            self.jumper(self.pins[net])
+
         # Collect each row's spans
         spans = {r: [] for r in range(len(self.rows))}
         for net, pins in sorted(self.pins.items()):
+            if net in jumpered:
+                continue
             by_row = {}
             for r, x, y in pins:
                 by_row.setdefault(r, []).append((x, y))
@@ -399,6 +407,30 @@ class GateRows:
                 canvas.centred("Via2", cx, fy, VIA, VIA)
             low, high = min(ys) - LINE_END, max(ys) + LINE_END
             canvas.box("Metal2", cx - LINE // 2, low, cx + LINE // 2, max(high, low + LINE_MIN_LENGTH))
+
+    def jumper_nets(self, column):
+        """Nets of two or more pins in one row, with no pin of another net between them."""
+        found = set()
+        for r in range(len(self.rows)):
+            order = sorted((x, net) for net, pins in self.pins.items() for row, x, _ in pins if row == r)
+            for net, pins in self.pins.items():
+                if net in self.ports or net in column or len(pins) < 2 or any(row != r for row, _, _ in pins):
+                    continue
+                places = [k for k, (_, name) in enumerate(order) if name == net]
+                if places[-1] - places[0] == len(places) - 1:
+                    found.add(net)
+        return found
+
+    def jumper(self, pins):
+        # Run the Metal2 flush with the end pins' drops, so that it keeps M2.b to the next pins' drops
+        canvas = self.canvas
+        y0 = self.row_y[pins[0][0]]
+        xs = sorted(x for _, x, _ in pins)
+        canvas.box("Metal2", xs[0] - LINE // 2, y0 + HIGH - LINE // 2, xs[-1] + LINE // 2, y0 + HIGH + LINE // 2)
+        for _, x, y in pins:
+            low, high = min(y, HIGH) - LINE_END, max(y, HIGH) + LINE_END
+            canvas.box("Metal2", x - LINE // 2, y0 + low, x + LINE // 2, y0 + high)
+            canvas.centred("Via1", x, y0 + y, VIA, VIA)
 
     def stub(self, r, x, y, track_y):
         # Drop from the track to the pin on Metal2, grown to M2.d inside the row

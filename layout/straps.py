@@ -48,7 +48,7 @@ def sheet_mohm(path=None):
     """{layer: milliohm per square} of the top metals, from the high-end section of the extraction file."""
     path = path or extraction_file()
     try:
-        with open(path) as handle:
+        with open(path, encoding="utf-8") as handle:
             text = handle.read()
     except OSError as error:
         raise StrapError(f"cannot read {path}: {error.strerror}") from None

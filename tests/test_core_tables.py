@@ -225,7 +225,8 @@ def measured(extracted, cost, tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     corner = corner_named("tt_1p20V_27C")
-    point = core.Point(corner, 12, 3, 0.8985)
+    point = core.points_of({"reference": {"n": [12]}}, [corner], tables.trim_codes(ROOT / "runs" / "window" / "trim_table.toml"),
+                           tables.lock_points(ROOT / "runs" / "window" / "report.md"))[0]
     lines = []
 
     def say(line):
@@ -263,7 +264,9 @@ def test_bit_currents_add_up_to_the_schematic_load(measured, tmp_path):
 
 def test_freg_at_the_lock_agrees_with_the_replica_driving_the_shifter(measured, extracted, tmp_path):
     corner, point, found = measured
-    step = next(each for each in found.steps[point] if abs(each.vreg - point.lock) < 1e-6)
+    step = next((each for each in found.steps[point] if abs(each.vreg - point.lock) < 1e-6), None)
+    if step is None:
+        pytest.fail(f"{corner.name}, N = {point.n}: no step at the window study's lock {point.lock} V (re-centred at {found.centres.get(point)})")
     context = dict(process=corner.process, res=corner.res, temp=corner.temp, vin=corner.vin, vreg=point.lock, trim=point.trim,
                    replica=str(extracted["dldo_replica"]), level=str(extracted["dldo_level_up"]), fdiv_ff=core.FDIV_LOAD_FF,
                    step_ps=max(1, round(1e6 / step.freg_mhz / core.POINTS_PER_PERIOD)), skip=core.SKIP, cycles=core.CYCLES,

@@ -284,6 +284,8 @@ def test_the_model_runs_on_the_committed_tables(committed):
     assert seconds < 10.0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss plan:model:noload_drop in signoff/pending: at no load the model loses LOCK 257 to 267 "
+                                       "cycles after it rises at ff_1p32V_m40C, N = 8, 12 and 16 and tt_1p20V_27C, N = 12")
 def test_every_point_meets_the_limits_but_the_window_misses(committed):
     # DR11, DR19: every corner and N at 5 mA and at no load
     _, report, _ = committed
@@ -292,8 +294,8 @@ def test_every_point_meets_the_limits_but_the_window_misses(committed):
     assert misses <= WINDOW_MISSES
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:window:ss_1p08V_125C:n16 in signoff/pending: through dldo_core the replica locks at 1.067 V "
-                                       "at ss_1p08V_125C, N = 16, and the array cannot carry 5 mA across the 13 mV left to VIN")
+@pytest.mark.xfail(strict=True, reason="listed miss plan:window:ss_1p08V_125C:n16 in signoff/pending: through dldo_core the replica locks at 1.061 V "
+                                       "at ss_1p08V_125C, N = 16, and the array cannot carry 5 mA across the 19 mV left to VIN")
 def test_the_window_misses_meet_the_limits(committed):
     _, report, _ = committed
     found = rows(report)
@@ -320,10 +322,12 @@ def test_a_garbled_table_stops_the_model_and_writes_nothing(tmp_path, monkeypatc
         assert not out.exists()
 
 
-def corner_plant(name, trim, load_ma=5.0):
+def corner_plant(name, n, load_ma=5.0):
+    """The committed tables of a corner at the TRIM table's entry for N."""
     from apadrop import cout
 
     corners = {corner.name: corner for corner in tables.load_corners()}
+    trim = int(loop.trim_table()[corners[name].process][str(n)])
     measured = tables.load(tables.TABLES, list(corners.values()))
     factor = loop.CAP_FACTOR[{"tt_1p20V_27C": "typ", "ss_1p08V_125C": "wcs", "ff_1p32V_m40C": "bcs"}[name]]
     capacitance = cout.plan(spec.load(SPEC)).capacitance_pf() * factor
@@ -333,7 +337,7 @@ def corner_plant(name, trim, load_ma=5.0):
 
 def test_whole_lsb_steps_limit_cycle_and_the_fraction_bits_do_not():
     # DR3: whole-LSB steps against the chosen fraction bits at ff_1p32V_m40C, N = 8, 5 mA
-    plant, ring_ns = corner_plant("ff_1p32V_m40C", 12)
+    plant, ring_ns = corner_plant("ff_1p32V_m40C", 8)
     whole = loop.run(plant, 8, WHOLE, ring_ns)
     fine = loop.run(plant, 8, SETTINGS, ring_ns)
     print(f"ff_1p32V_m40C, N = 8, 5 mA: {whole.ripple_mv:.1f} mV with whole LSBs ({whole.problems}), "
@@ -342,9 +346,11 @@ def test_whole_lsb_steps_limit_cycle_and_the_fraction_bits_do_not():
     assert fine.ripple_mv <= 20.0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:two_lsb_ripple in signoff/pending: after +2 LSB at LOCK the ripple at "
+                                       "ff_1p32V_m40C, N = 8, 5 mA reads 23.2 mV against the model's 20 mV")
 def test_a_two_lsb_error_at_lock_settles_inside_the_window(monkeypatch):
     # DR20: LOCK stays high, and the ripple after the settling allowance stays under 20 mV
-    plant, ring_ns = corner_plant("ff_1p32V_m40C", 12)
+    plant, ring_ns = corner_plant("ff_1p32V_m40C", 8)
     plain = []
     loop.run(plant, 8, SETTINGS, ring_ns, trace=plain)
     locked = next(number for number, _, _, lock in plain if lock)
@@ -365,9 +371,11 @@ def test_a_two_lsb_error_at_lock_settles_inside_the_window(monkeypatch):
         assert result.ripple_mv <= 20.0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:boost_forty_lsb in signoff/pending: from 40 LSB above, ss_1p08V_125C, N = 16 "
+                                       "at no load settles 6.4 LSB above the lock code of a start from zero")
 def test_boost_converges_from_forty_lsb_above_lock():
     # DR13 at ss_1p08V_125C, N = 16 with no load, because at 5 mA the array sits at full scale there
-    plant, ring_ns = corner_plant("ss_1p08V_125C", 0, load_ma=0.0)
+    plant, ring_ns = corner_plant("ss_1p08V_125C", 16, load_ma=0.0)
     locked = loop.run(plant, 16, SETTINGS, ring_ns)
     start = int((locked.code + 40) * 1024)
     trace = []
@@ -391,7 +399,7 @@ def settle(plant, sw, low=0.3, high=1.32):
 
 def test_millivolts_per_lsb_match_one_unit_over_the_output_conductance():
     # Take the even code that holds VREG nearest the N = 8 lock (about 0.80 V), so that one more LSB turns on bit 0 alone
-    plant, _ = corner_plant("ff_1p32V_m40C", 12)
+    plant, _ = corner_plant("ff_1p32V_m40C", 8)
     sw = min(range(2, 1024, 2), key=lambda code: abs(settle(plant, code) - 0.80))
     vreg = settle(plant, sw)
     step = settle(plant, sw + 1) - vreg

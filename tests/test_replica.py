@@ -57,7 +57,8 @@ def test_two_margin_stages_fewer_drop_the_margin_under_10_percent(tmp_path, need
 def refined_runs(process, temp, code, target):
     text = (WINDOW / "refinement.csv").read_text()
     rows = [row for row in csv.DictReader(line for line in text.splitlines() if line and not line.startswith("#"))
-            if row["process"] == process and float(row["temp"]) == temp and int(row["trim"]) == code and float(row["target_mhz"]) == target]
+            if row["view"] == "extracted" and row["process"] == process and float(row["temp"]) == temp and int(row["trim"]) == code
+            and float(row["target_mhz"]) == target]
     if not rows:
         pytest.fail(f"runs/window/refinement.csv has no search for {process}, {temp} C, TRIM {code}, {target} MHz")
     return sorted(rows, key=lambda row: int(row["run"]))

@@ -328,7 +328,8 @@ def test_bits_add_up_to_the_schematic_array_current(committed, corner):
 def refined(process, temp, code, target):
     text = (WINDOW / "refinement.csv").read_text()
     rows = [row for row in csv.DictReader(line for line in text.splitlines() if line and not line.startswith("#"))
-            if row["process"] == process and float(row["temp"]) == temp and int(row["trim"]) == code and float(row["target_mhz"]) == target]
+            if row["view"] == "extracted" and row["process"] == process and float(row["temp"]) == temp and int(row["trim"]) == code
+            and float(row["target_mhz"]) == target]
     if not rows:
         pytest.fail(f"refinement.csv has no search for {process}, {temp} C, TRIM {code}, {target} MHz")
     last = max(rows, key=lambda row: int(row["run"]))

@@ -148,7 +148,7 @@ def test_the_code_with_the_better_worst_point_ranks_first(codes, order):
 
     # Take the code whose least slack is greatest, though code 0 holds the single best point
     assert max(slack[0].values()) > max(slack[1].values()) and min(slack[0].values()) < min(slack[1].values())
-    assert window.rank([table[(point["name"], 12, 0)] for point in points], points, settings) == (0, 0, -min(slack[0].values()))
+    assert window.rank([table[(point["name"], 12, 0)] for point in points], points, settings) == (0, 0, 0, -min(slack[0].values()), 0)
     assert window.ranking(table, design, codes)[("ff", 12)] == [1, 0]
     choice, misses = window.choose_trim(table, design, codes)
     assert choice[("ff", 12)] == 1 and misses == []
@@ -430,3 +430,81 @@ def test_a_short_stage_ranks_a_candidate_behind_every_one_that_meets_it(monkeypa
     print(f"candidates {candidates}, M = {near} at 18.0 % with least stage {near_least} %, M = {far} at 22.0 % and 3.5 %: M = {stages}")
     assert netlists == candidates
     assert stages == (near if expected == "near" else far)
+
+
+# Both views
+def by_view(run):
+    """Locks for N = 12 near 0.85 V at TRIM 0 and 1.00 V at TRIM 1 on the extracted replica; the schematic runs 60 % faster,
+    which moves its locks 0.1175 V lower"""
+    lock = {0: 0.85, 1: 1.00}[run.code]
+    speed = 1.6 if run.view == ring.SCHEMATIC else 1.0
+    return 120.0 * speed * math.exp(4 * (run.vreg - lock))
+
+
+class ViewedReplica(Replica):
+    def __call__(self, wanted, stage):
+        self.batches.append((stage, list(wanted)))
+        return [ring.Sample(ring.corner_name(run.process, run.temp, run.view), run.vreg, run.code, self.frequency(run), 18.0, 8.0, 4.5)
+                for run in wanted]
+
+
+@pytest.mark.parametrize("views", [("extracted", "schematic"), ("schematic", "extracted")])
+def test_one_table_is_chosen_on_both_views(tmp_path, views):
+    design = study_spec([TYPICAL])
+    design["reference"]["n"] = [12]
+    plan = ring.load_plan(design, 3)
+    replica = ViewedReplica(by_view)
+    choice, misses = window_report.study(design, plan, {view: "" for view in views}, tmp_path / "runs", tmp_path, "test source",
+                                         "test command", runs=replica, codes=[0, 1])
+    report = (tmp_path / "runs" / "window" / "report.md").read_text()
+    print(choice, misses)
+
+    # TRIM 0 has the more slack on the extracted replica, and its schematic lock lies only 12.5 mV over the 0.72 V edge
+    assert choice[("tt", 12)] == 1 and misses == []
+    alone, _ = window_report.study(design, plan, {"extracted": ""}, tmp_path / "alone", tmp_path / "alone", "test source", "test command",
+                                   runs=ViewedReplica(by_view), codes=[0, 1])
+    assert alone[("tt", 12)] == 0
+    assert {run.view for run in replica.runs("fine")} == {"extracted", "schematic"}
+    assert "## Schematic lock points at the table's TRIM" in report and "| tt_1p20V_27C (schematic) | 12 | 1 |" in report
+    assert "## Lock points at the table's TRIM" in report and "| tt_1p20V_27C | 12 | 1 |" in report
+
+
+def test_a_schematic_miss_is_named_by_its_view(tmp_path):
+    # The extracted lock at 0.80 V puts the schematic's at 0.6825 V, off the grid that starts at the 0.72 V edge
+    design = study_spec([TYPICAL])
+    design["reference"]["n"] = [12]
+    plan = ring.load_plan(design, 3)
+    replica = ViewedReplica(lambda run: by_view(run) * math.exp(4 * 0.05))
+    choice, misses = window_report.study(design, plan, {"extracted": "", "schematic": ""}, tmp_path / "runs", tmp_path, "test source",
+                                         "test command", runs=replica, codes=[0])
+    print(misses)
+    assert len(misses) == 1 and misses[0] == ("tt_1p20V_27C (schematic), N = 12, TRIM 0: 120 MHz is under the curve (139.4 to 748.1 MHz)")
+
+
+def test_an_unknown_view_fails(tmp_path):
+    design = study_spec([TYPICAL])
+    plan = ring.load_plan(design, 3)
+    with pytest.raises(window.StudyError, match="views nokit"):
+        window_report.study(design, plan, {"nokit": ""}, tmp_path / "runs", tmp_path, "test source", "test command", runs=Replica())
+
+
+@pytest.mark.parametrize("codes", [[0, 1], [1, 0]])
+def test_a_vreg_miss_ranks_behind_a_margin_miss(codes):
+    # TRIM 0 locks at 0.71 V with a fair margin, TRIM 1 at 0.85 V with a margin of 11 %
+    design = study_spec([TYPICAL])
+    design["reference"]["n"] = [12]
+    locks = {0: window.Lock("tt_1p20V_27C", 0.71, 18.0, 8.0, 4.5), 1: window.Lock("tt_1p20V_27C", 0.85, 11.0, 8.0, 4.5)}
+    table = {("tt_1p20V_27C", 12, code): window.judge(locks[code], 1.20, design["replica"]) for code in codes}
+    print({code: table[("tt_1p20V_27C", 12, code)].problems for code in codes})
+    assert window.ranking(table, design, codes)[("tt", 12)] == [1, 0]
+
+
+@pytest.mark.parametrize("codes", [[0, 1], [1, 0]])
+def test_among_codes_that_leave_a_point_outside_the_nearest_ranks_first(codes):
+    # Both codes lock over the 0.96 V edge at VIN 1.08 V; TRIM 1 has no margin miss, but TRIM 0 lies nearer the window
+    design = study_spec([SLOW_LOW_VIN])
+    design["reference"]["n"] = [16]
+    locks = {0: window.Lock("ss_1p08V_125C", 1.045, 26.0, 8.0, 4.5), 1: window.Lock("ss_1p08V_125C", 1.084, 22.0, 8.0, 4.5)}
+    table = {("ss_1p08V_125C", 16, code): window.judge(locks[code], 1.08, design["replica"]) for code in codes}
+    print({code: table[("ss_1p08V_125C", 16, code)].problems for code in codes})
+    assert window.ranking(table, design, codes)[("ss", 16)] == [0, 1]

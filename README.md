@@ -43,7 +43,7 @@ You also need `signoff`, the project's sign-off tool, on your PATH. It judges wh
 | `make ctrl-trial-synth` | maps the controller RTL onto the typical sg13g2_stdcell library with Yosys and prints the cell count |
 | `make characterise` | runs the long forms outside CI: the loop at transistor level and the loop bench on the schematic |
 | `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes the array's netlist and layout parameters, the bleeder's length and the replica's netlist |
-| `apadrop size SPEC --window` | also chooses the margin stages M, draws and extracts the replica, measures F_REG against VREG at every TRIM code and point of the spec file, refines each lock point to within 1 % of N x F_REF, and writes the TRIM table and its report under runs/window/ (`--schematic` runs it on the schematic); it exits with 1 when a lock point misses the window |
+| `apadrop size SPEC --window` | also chooses the margin stages M, draws and extracts the replica, measures F_REG against VREG at every TRIM code and point of the spec file, refines each lock point to within 1 % of N x F_REF on the extracted replica and on its schematic, and writes the one TRIM table that serves both views and its report under runs/window/ (`--schematic` runs it on the schematic alone); it exits with 1 when a lock point misses the window |
 | `apadrop tables SPEC` | measures the loop model's plant tables through the ports of the extracted dldo_core (`--netlist PATH`, or `--extract` to run `make layout` and `signoff extract` first) and writes runs/model/tables/ |
 | `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables, and writes runs/model/report.md and the RTL's parameters in rtl/dldo_ctrl_loop.vh; it exits with 1 when a point misses |
 
@@ -90,7 +90,9 @@ The cell tiles with every second row mirrored. Its hold SNM at VREG = 0.7 V is t
 
 The read phase runs through the word-line driver, the accessed cell of the 16-cell column, the sense inverter and M margin stages, each of which delays only the rising edge. The precharge phase runs through the bit-line precharge and the period stages that TRIM selects, which delay only the falling edge. While the margin chain is high, every TRIM mux output is held high by its own reset input, so the period stages start together when the margin chain falls. The read margin is the time from the sensed read to the end of the high phase, as a share of the period.
 
-TRIM is chosen once per die from a table of process and N that the window study writes (runs/window/trim_table.toml). The benches apply the entry of their corner and N.
+Each period stage is an inverter with a long pmos (the spec file's period_length_um) and a NAND with the reset. The inverter's output carries a pmos gate tied to VREG (period_load_width_um by period_load_length_um), which sets most of the stage's delay. The layout draws each NAND in one gate with the next stage's inverter and load, so the fast NAND output has no routed wire, and it joins the loaded nodes by Metal2 jumpers between neighbouring pins instead of routing tracks. A stage whose delay rested on its own small gates and on routed wire ran about 1.6 times slower after extraction than on the schematic.
+
+TRIM is chosen once per die from a table of process and N that the window study writes (runs/window/trim_table.toml). The study runs every point on the extracted replica and on its schematic and chooses one table for both views. The benches apply the entry of their corner and N.
 
 ## Level shifter
 
@@ -157,7 +159,7 @@ signoff extracts dldo_core and the replica with parasitics "c", because the repl
 | Table | Contents |
 |---|---|
 | array_CORNER.csv | current into VREG of each bit (SW0 to SW9, SWD) with every other bit off, and with every bit off (the bleeder and the stopped replica), from one nested DC sweep of VREG from 0.40 V to VIN in 10 mV steps at the corner's VIN, with EN and BOOST_EN low |
-| replica_CORNER.csv | F_REG and the replica's and shifter's VREG current (the running current less the stopped core's) at the TRIM table's entry, from one staircase transient for each N of four VREG steps 30 mV apart, from 30 mV under to 60 mV over the window study's lock and no higher than VIN |
+| replica_CORNER.csv | F_REG and the replica's and shifter's VREG current (the running current less the stopped core's) at the TRIM table's entry, from one staircase transient for each N of four VREG steps 30 mV apart, from 30 mV under to 60 mV over the window study's lock and no higher than VIN; where N x F_REF lies outside the steps' F_REG, the staircase runs again around the lock that its outer steps point to, at most twice, and the command stops if the lock is still outside |
 | level_CORNER.csv | largest delay from an F_REG rise to the FDIV rise and fall that it causes, in the same steps, FDIV loaded with 10 fF |
 | boost.csv | period of the boost ring over two cycles after one, with FBOOST loaded with 20 fF and the replica stopped, and its mean VIN current |
 
@@ -182,7 +184,7 @@ The steps scale with the code, because VREG moves less per LSB the more devices 
 
 ## Loop bench
 
-The loop bench (benches/loop.py, apadrop/loopbench.py) is a command bench on the extracted dldo_core, which signoff runs once for each corner and N. Each run measures the tables through the core's ports, builds the controller RTL of its own tree into a d_cosim library with ngspice's vlnggen script, and runs two transients, at 5 mA and at no load. The RTL drives behavioural elements made from the tables: the array as a current into VREG for each bit, the replica as a d_osc whose frequency follows the staircase, the shifter as a toggle flop late by its delay, and the boost ring as a d_osc gated by BOOST_EN. VREG carries dldo_cout at the corner's capacitor corner and 100 pF. These elements live only in the bench's deck, never in a cell.
+The loop bench (benches/loop.py, apadrop/loopbench.py) is a command bench on the extracted dldo_core, which signoff runs once for each corner and N. Each run measures the tables through the core's ports, builds the controller RTL of its own tree into a d_cosim library with ngspice's vlnggen script, and runs two transients, at 5 mA and at no load. The RTL drives behavioural elements made from the tables: the array as a current into VREG for each bit, the replica as a d_osc whose frequency follows the staircase, the shifter as a toggle flop late by its delay, and the boost ring as a d_osc gated by BOOST_EN. The staircase brackets the lock of the netlist under test, so the locked window runs on measured steps on the schematic too (`signoff sim signoff/apadrop.toml loop --schematic`). VREG carries dldo_cout at the corner's capacitor corner and 100 pF. These elements live only in the bench's deck, never in a cell.
 
 | Printed figure | Meaning |
 |---|---|
@@ -225,7 +227,8 @@ The loop model's controller (apadrop/controller.py) steps dldo_ctrl one referenc
 | Open and unmet items | signoff/pending |
 | Array sizing on the schematic | runs/sizing/dldo_switch_array.md |
 | Cell sizes, load_current, hold_snm, output_cap, bleeder | runs/cells.md |
-| Replica window, TRIM table, margins and design attempts | runs/window/report.md |
+| Replica window, TRIM table and margins on both views | runs/window/report.md |
+| Replica runs outside the study and design attempts | runs/window/attempts.md |
 | Level shifter | runs/level_up.md |
 | Boost ring | runs/boost_osc.md |
 | Loop model, tables through dldo_core | runs/model/report.md |

@@ -4,19 +4,19 @@ This page holds the figures of the drawn cells that have no report of their own.
 
 ## Sizes
 
-`make layout` prints each cell's size as it draws it. These come from that run at commit 61e911b.
+`make layout` prints each cell's size as it draws it. These come from that run at commit 61e911b, and those of dldo_replica and dldo_core from the run inside `apadrop tables specs/sg13g2_dldo.toml --extract` at commit 05fe9e7.
 
 | Cell | Size (um) | Area (um2) | Notes |
 |---|---|---|---|
 | dldo_switch_array | 36.025 x 58.850 | 2,120.1 | 171 gate stripes, 18 of them dummies |
 | sram8t_cell | 2.870 x 3.135 | 9.00 | tiles with every second row mirrored; hold_snm is taken at VREG = 0.7 V |
-| dldo_replica | 69.650 x 15.265 | 1,063.2 | 16 bit cells, rows of 35 and 32 gates |
+| dldo_replica | 81.650 x 15.265 | 1,246.4 | 16 bit cells, rows of 32 and 24 gates |
 | dldo_level_up | 48.590 x 4.700 | 228.4 | 28 gates |
 | dldo_boost_osc | 27.920 x 9.700 | 270.8 | rows of 17 and 17 gates |
 | dldo_cout | 368.500 x 313.800 | 115,635.3 | 20 units of 70.7 x 70.7 um, 99,969.8 um2 of MIM |
-| dldo_core | 69.650 x 59.025 | 4,111.1 | the array, the replica, the level shifter and the boost ring |
+| dldo_core | 81.650 x 59.025 | 4,819.4 | the array, the replica, the level shifter and the boost ring |
 
-The generator of dldo_core also prints its VIN and VREG straps. Each is 3.182 squares of TopMetal1 (19.36 and 14.31 um of a 10.58 um wide strap), 66.8 mohm at the high-end sheet resistance of 21 mohm per square, against the 0.5 ohm that it allows. `signoff extract signoff/apadrop.toml dldo_core`, run by `apadrop tables specs/sg13g2_dldo.toml --extract` at the same commit, gave a netlist (sha1 828e21c7) of 649 devices (359 sg13_lv_pmos, 286 sg13_lv_nmos and 4 rppd) and 1,447 capacitors.
+The generator of dldo_core also prints its VIN and VREG straps. At commit 05fe9e7 each is 4.317 squares of TopMetal1 (19.36 and 26.31 um of a 10.58 um wide strap), 90.6 mohm at the high-end sheet resistance of 21 mohm per square, against the 0.5 ohm that it allows. `signoff extract signoff/apadrop.toml dldo_core`, run by `apadrop tables specs/sg13g2_dldo.toml --extract` at commit 05fe9e7, gave a netlist (sha1 bf3ab10b) of 664 devices (374 sg13_lv_pmos, 286 sg13_lv_nmos and 4 rppd) and 1,442 capacitors.
 
 ## Rows after extraction
 

@@ -38,21 +38,21 @@ At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 8.50 us at a mean VREG of 0.
 
 ## Rows before extraction
 
-`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core on the working tree of commit 242f923 with the bench of commit 8493f2e not yet committed:
+`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit b9ec98c (the tree also held edits to README.md and doc/design_review.rst, which the bench does not read). Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock wherever N x F_REF lay outside its steps, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
 
-| Corner | N | Lock (us) | Lowest VREG (V) | Ripple (mV) | Lock at no load (us) | Ripple at no load (mV) |
-|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 8 | 9.40 | 0.471 | 15.4 | 30.50 | 26.1 |
-| tt_1p20V_27C | 12 | 8.40 | 0.530 | 11.8 | 26.60 | 11.6 |
-| tt_1p20V_27C | 16 | 9.30 | 0.594 | 11.1 | 26.60 | 14.7 |
-| ss_1p08V_125C | 8 | 11.80 | 0.517 | 12.2 | 1000 | - |
-| ss_1p08V_125C | 12 | 9.10 | 0.586 | 8.1 | 29.30 | 5.9 |
-| ss_1p08V_125C | 16 | 12.10 | 0.653 | 6.5 | 31.30 | 19.6 |
-| ff_1p32V_m40C | 8 | 8.50 | 0.378 | 23.7 | 29.70 | 25.6 |
-| ff_1p32V_m40C | 12 | 8.00 | 0.386 | 20.1 | 26.50 | 22.3 |
-| ff_1p32V_m40C | 16 | 8.60 | 0.468 | 17.3 | 27.00 | 18.6 |
+| Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 8 | 7.70 | 0.763 | 0.408 | 8.7 | 28.2 | 0.7837 | 22.50 | 0.736 | 0.410 | 9.7 | 54.3 | 0.7836 |
+| tt_1p20V_27C | 12 | 7.00 | 0.841 | 0.350 | 4.1 | 9.4 | 0.8480 | 20.90 | 0.802 | 0.339 | 6.7 | 59.1 | 0.8480 |
+| tt_1p20V_27C | 16 | 7.00 | 0.835 | 0.353 | 5.5 | 12.4 | 0.8432 | 19.00 | 0.807 | 0.348 | 6.7 | 45.3 | 0.8431 |
+| ss_1p08V_125C | 8 | 9.20 | 0.757 | 0.312 | 4.9 | 11.1 | 0.7646 | 23.40 | 0.723 | 0.303 | 5.7 | 54.0 | 0.7645 |
+| ss_1p08V_125C | 12 | 9.20 | 0.800 | 0.274 | 3.5 | 5.6 | 0.8037 | 20.60 | 0.769 | 0.269 | 4.3 | 41.8 | 0.8037 |
+| ss_1p08V_125C | 16 | 10.70 | 0.882 | 0.195 | 2.0 | 3.3 | 0.8839 | 18.30 | 0.864 | 0.192 | 2.7 | 24.2 | 0.8839 |
+| ff_1p32V_m40C | 8 | 8.30 | 0.706 | 0.549 | 13.9 | 65.5 | 0.7631 | 21.00 | 0.744 | 0.539 | 18.0 | 36.7 | 0.7630 |
+| ff_1p32V_m40C | 12 | 7.60 | 0.749 | 0.528 | 9.9 | 42.8 | 0.7855 | 18.30 | 0.749 | 0.518 | 14.3 | 53.1 | 0.7856 |
+| ff_1p32V_m40C | 16 | 7.00 | 0.770 | 0.516 | 11.0 | 33.8 | 0.7968 | 18.40 | 0.768 | 0.516 | 12.0 | 36.6 | 0.7967 |
 
-The schematic has no wiring capacitance, so its replica runs far faster and the loop locks 0.28 to 0.43 V lower, under the 0.70 V floor at every point. The TRIM table was chosen on the extracted replica, so this is expected. The staircase still sits around the window study's lock, far above the schematic's own, so on the schematic F_REG near lock comes from the bench's extension of ln f past the lowest step, and these figures show the direction and size of the change, not the schematic's exact lock.
+Every row holds before extraction at every point, ss_1p08V_125C, N = 16 included. The least margin is at ff_1p32V_m40C, N = 8 and 5 mA, where the loop settles 57 mV under its mean after LOCK and the lowest VREG is 0.706 V against 0.70 V. tests/test_loop_schematic.py runs ff_1p32V_m40C and ss_1p08V_125C for N = 8 and 12 in every CI run, and `make characterise` runs all nine.
 
 ## Cost
 
