@@ -4,7 +4,7 @@ This page holds the figures of the drawn cells that have no report of their own.
 
 ## Sizes
 
-`make layout` prints each cell's size as it draws it. These come from that run at commit 61e911b, and those of dldo_replica and dldo_core from the run inside `apadrop tables specs/sg13g2_dldo.toml --extract` at commit 05fe9e7.
+`make layout` prints each cell's size as it draws it. These come from that run at commit 61e911b, and those of dldo_replica and dldo_core from the run in the clean-clone CI run of commit ed31ea8.
 
 | Cell | Size (um) | Area (um2) | Notes |
 |---|---|---|---|
@@ -16,7 +16,7 @@ This page holds the figures of the drawn cells that have no report of their own.
 | dldo_cout | 368.500 x 313.800 | 115,635.3 | 20 units of 70.7 x 70.7 um, 99,969.8 um2 of MIM |
 | dldo_core | 81.650 x 59.025 | 4,819.4 | the array, the replica, the level shifter and the boost ring |
 
-The generator of dldo_core also prints its VIN and VREG straps. At commit 05fe9e7 each is 4.317 squares of TopMetal1 (19.36 and 26.31 um of a 10.58 um wide strap), 90.6 mohm at the high-end sheet resistance of 21 mohm per square, against the 0.5 ohm that it allows. `signoff extract signoff/apadrop.toml dldo_core`, run by `apadrop tables specs/sg13g2_dldo.toml --extract` at commit 05fe9e7, gave a netlist (sha1 bf3ab10b) of 664 devices (374 sg13_lv_pmos, 286 sg13_lv_nmos and 4 rppd) and 1,442 capacitors.
+The generator of dldo_core also prints its VIN and VREG straps. In the same run each is 4.317 squares of TopMetal1 (19.36 and 26.31 um of a 10.58 um wide strap), 90.6 mohm at the high-end sheet resistance of 21 mohm per square, against the 0.5 ohm that it allows. `signoff extract signoff/apadrop.toml dldo_core`, run by `apadrop tables specs/sg13g2_dldo.toml --extract` at commit ee434ea, gave a netlist (sha1 bf3ab10b) of 664 devices (374 sg13_lv_pmos, 286 sg13_lv_nmos and 4 rppd) and 1,442 capacitors.
 
 ## Rows after extraction
 

@@ -1,44 +1,44 @@
 # Loop bench
 
-The loop bench runs the controller RTL through d_cosim on tables that each run measures through the ports of the extracted dldo_core, once for each corner and N, at 5 mA and at no load. The README's Loop bench section describes the bench and its figures. The figures below come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit 8493f2e (spec/values.csv and each run's command.log), unless a section names another run.
+The loop bench runs the controller RTL through d_cosim on tables that each run measures through the ports of the extracted dldo_core, once for each corner and N, at 5 mA and at no load. The README's Loop bench section describes the bench and its figures. The figures below come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit ed31ea8 (spec/values.csv and each run's command.log), unless a section names another run.
 
 ## Rows after extraction
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 8 | 8.50 | 0.870 | 0.321 | 4.5 | 8.9 | 0.8763 |
-| tt_1p20V_27C | 12 | 8.50 | 0.904 | 0.289 | 4.2 | 6.9 | 0.9089 |
-| tt_1p20V_27C | 16 | 9.30 | 0.954 | 0.239 | 3.6 | 7.2 | 0.9594 |
-| ss_1p08V_125C | 8 | 10.00 | 0.829 | 0.247 | 2.6 | 3.8 | 0.8316 |
-| ss_1p08V_125C | 12 | 14.40 | 0.951 | 0.127 | 1.1 | 1.4 | 0.9519 |
+| tt_1p20V_27C | 8 | 8.40 | 0.889 | 0.302 | 6.8 | 9.3 | 0.8947 |
+| tt_1p20V_27C | 12 | 9.80 | 0.985 | 0.212 | 2.2 | 2.5 | 0.9866 |
+| tt_1p20V_27C | 16 | 8.30 | 0.972 | 0.215 | 12.7 | 12.7 | 0.9788 |
+| ss_1p08V_125C | 8 | 11.20 | 0.879 | 0.198 | 2.2 | 3.1 | 0.8811 |
+| ss_1p08V_125C | 12 | 14.80 | 0.946 | 0.133 | 1.0 | 1.7 | 0.9467 |
 | ss_1p08V_125C | 16 | 1000 | - | - | - | - | - |
-| ff_1p32V_m40C | 8 | 7.40 | 0.786 | 0.508 | 11.6 | 26.2 | 0.8056 |
-| ff_1p32V_m40C | 12 | 8.10 | 0.839 | 0.454 | 9.6 | 27.3 | 0.8603 |
-| ff_1p32V_m40C | 16 | 7.70 | 0.853 | 0.443 | 7.3 | 24.1 | 0.8727 |
+| ff_1p32V_m40C | 8 | 7.30 | 0.835 | 0.458 | 12.5 | 27.1 | 0.8544 |
+| ff_1p32V_m40C | 12 | 7.50 | 0.885 | 0.414 | 6.9 | 21.2 | 0.9032 |
+| ff_1p32V_m40C | 16 | 7.00 | 0.904 | 0.392 | 7.2 | 23.8 | 0.9225 |
 
 At no load:
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 8 | 19.10 | 0.850 | 0.316 | 8.2 | 34.0 | 0.8763 |
-| tt_1p20V_27C | 12 | 19.30 | 0.881 | 0.283 | 5.6 | 36.7 | 0.9089 |
-| tt_1p20V_27C | 16 | 14.20 | 0.943 | 0.235 | 4.0 | 22.6 | 0.9594 |
-| ss_1p08V_125C | 8 | 22.10 | 0.800 | 0.238 | 4.3 | 41.5 | 0.8315 |
-| ss_1p08V_125C | 12 | 16.80 | 0.942 | 0.126 | 3.4 | 11.8 | 0.9519 |
-| ss_1p08V_125C | 16 | 16.40 | 1.066 | 0.013 | 0.9 | 1.3 | 1.0666 |
-| ff_1p32V_m40C | 8 | 20.60 | 0.758 | 0.505 | 15.6 | 58.0 | 0.8055 |
-| ff_1p32V_m40C | 12 | 15.10 | 0.829 | 0.452 | 11.4 | 39.5 | 0.8602 |
-| ff_1p32V_m40C | 16 | 17.20 | 0.840 | 0.439 | 9.5 | 40.8 | 0.8727 |
+| tt_1p20V_27C | 8 | 20.60 | 0.870 | 0.298 | 7.5 | 32.5 | 0.8947 |
+| tt_1p20V_27C | 12 | 19.00 | 0.963 | 0.206 | 4.7 | 31.4 | 0.9865 |
+| tt_1p20V_27C | 16 | 16.00 | 0.973 | 0.212 | 3.9 | 15.2 | 0.9838 |
+| ss_1p08V_125C | 8 | 19.80 | 0.862 | 0.193 | 3.5 | 24.6 | 0.8811 |
+| ss_1p08V_125C | 12 | 17.80 | 0.937 | 0.130 | 1.9 | 13.2 | 0.9467 |
+| ss_1p08V_125C | 16 | 9.20 | 1.059 | 0.019 | 1.3 | 2.0 | 1.0595 |
+| ff_1p32V_m40C | 8 | 20.50 | 0.823 | 0.456 | 15.2 | 41.1 | 0.8545 |
+| ff_1p32V_m40C | 12 | 15.70 | 0.866 | 0.408 | 10.8 | 46.6 | 0.9032 |
+| ff_1p32V_m40C | 16 | 15.70 | 0.895 | 0.391 | 8.7 | 33.5 | 0.9225 |
 
-Every row holds at every point but ss_1p08V_125C, N = 16. There, at 5 mA, the code reaches full scale and sits there from cycle 209, so lock_us reads 1000 and the other three rows have no locked window to be taken over. At no load that point locks at 1.067 V, 13 mV under VIN. Both come from the replica: it locks at 1.047 V in the window study and 21 mV higher through dldo_core, where it drives the level shifter (plan:window:ss_1p08V_125C:n16, plan:window:shifter_load). signoff/pending lists the four binding rows and headroom_noload for that point.
+Every row holds at every point but ss_1p08V_125C, N = 16. There, at 5 mA, the code sits at a rail for 64 cycles from cycle 91, so lock_us reads 1000 and the other three rows have no locked window to be taken over. At no load that point locks at a mean VREG of 1.0595 V, 19 mV under VIN. Both come from the replica: at TRIM 0 it locks at 1.0405 V in the window study and about 20 mV higher through dldo_core, where it drives the level shifter (plan:window:ss_1p08V_125C:n16, plan:window:shifter_load). signoff/pending lists the four binding rows and headroom_noload for that point.
 
 ## Agreement with the loop model
 
-At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 8.50 us at a mean VREG of 0.9089 V. `apadrop model specs/sg13g2_dldo.toml` gives 8.8 us and 0.9089 V on the committed tables (runs/model/report.md), 3.4 % and under 1 mV apart. tests/test_loopbench.py holds them within 15 % and 10 mV after each sign-off run. Over all nine points the bench and the model agree on which points lock, and both miss ss_1p08V_125C, N = 16 in the same two ways.
+At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 9.80 us at a mean VREG of 0.9866 V. `apadrop model specs/sg13g2_dldo.toml` gives 10.0 us and 0.9866 V on the committed tables (runs/model/report.md), 2 % and under 1 mV apart. tests/test_loopbench.py holds them within 15 % and 10 mV after each sign-off run. Both miss ss_1p08V_125C, N = 16 at 5 mA. At no load they disagree at four points: the model loses LOCK 257 to 267 cycles after it rises at ff_1p32V_m40C, N = 8, 12 and 16 and at tt_1p20V_27C, N = 12, where the bench holds it (plan:model:noload_drop).
 
 ## Rows before extraction
 
-`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit b9ec98c (the tree also held edits to README.md and doc/design_review.rst, which the bench does not read). Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock wherever N x F_REF lay outside its steps, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
+`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit ed31ea8, with `--out build/schematic_sweep -j 2`. Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock wherever N x F_REF lay outside its steps, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -56,13 +56,13 @@ Every row holds before extraction at every point, ss_1p08V_125C, N = 16 included
 
 ## Cost
 
-`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the CI run above the nine runs' tables took 84.7 to 100.5 core-seconds each. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
+`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. In the CI run above, which shared the machine's 8 cores with the window study, they took 163.3 to 206.7, and the ss_1p08V_125C, N = 16 staircase 91.3 core-seconds against the 48.8 above, so processor time measured on a loaded machine runs about twice that on a quiet one. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
 
 ## Transistor level
 
 `python3 benches/loop_transistor.py` runs dldo_core's extracted netlist with the controller RTL through d_cosim for 2 us after enable at tt_1p20V_27C, N = 12 and 5 mA, and the table-driven bench from the same start. Both start at VREG = 0.9089 V, the lock interpolated between the staircase's steps, with the controller's accumulator starting at code 173, the code whose table currents carry the load, the bleeder and the replica there. The preset is an initial value on the accumulator in a copy of the RTL that the script builds in its own folder, because the controller has no port to load a code. runs/loop/transistor.csv holds both traces every 100 ns.
 
-The run took 914 core-seconds at transistor level and 0.2 core-seconds from the tables, at the working tree of commit 8493f2e with the script as committed next. For the first 0.7 us both traces take the same codes, and VREG agrees within 1.4 mV. The boost bursts step the code down from 173 to 141, and the transistor-level loop reverses one reference cycle earlier (0.8 us, at 0.806 V, against 0.9 us and 0.764 V from the tables), most likely because its replica starts at its own phase when EN rises while the table's oscillator starts at phase zero, and the bang-bang detector decides on the phase. From there both climb in the same bursts one cycle apart, and at equal codes VREG agrees within 2 mV (164: 0.8836 and 0.8855 V, 172: 0.9065 and 0.9064 V, 188: 0.9402 V in both). Over the second microsecond the transistor-level run holds VREG between 0.879 and 0.947 V (mean 0.918 V) and the table-driven one between 0.874 and 0.954 V (mean 0.914 V), with codes of 162 to 192 and 160 to 196. Two microseconds cover only the boost bursts after the start, so LOCK was not reached in either run; the comparison is of the plant, code by code, and of the first decisions.
+The run took 914 core-seconds at transistor level and 0.2 core-seconds from the tables, at the working tree of commit 8493f2e with the script as committed next. That replica's period stages were not yet loaded, and the script has not been run on the present replica, so the figures of this section record that drawing. For the first 0.7 us both traces take the same codes, and VREG agrees within 1.4 mV. The boost bursts step the code down from 173 to 141, and the transistor-level loop reverses one reference cycle earlier (0.8 us, at 0.806 V, against 0.9 us and 0.764 V from the tables), most likely because its replica starts at its own phase when EN rises while the table's oscillator starts at phase zero, and the bang-bang detector decides on the phase. From there both climb in the same bursts one cycle apart, and at equal codes VREG agrees within 2 mV (164: 0.8836 and 0.8855 V, 172: 0.9065 and 0.9064 V, 188: 0.9402 V in both). Over the second microsecond the transistor-level run holds VREG between 0.879 and 0.947 V (mean 0.918 V) and the table-driven one between 0.874 and 0.954 V (mean 0.914 V), with codes of 162 to 192 and 160 to 196. Two microseconds cover only the boost bursts after the start, so LOCK was not reached in either run; the comparison is of the plant, code by code, and of the first decisions.
 
 | Time after enable (us) | VREG, tables (V) | Code, tables | VREG, transistor level (V) | Code, transistor level |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The run took 914 core-seconds at transistor level and 0.2 core-seconds from the 
 
 ## Misses and limits
 
-- The updn_swap_lock_time fault printed lock_us = 1000 at all nine points, at 5 mA and at no load, with the code at a rail from cycle 0. signoff counts no catch, because spec:lock_time fails without the fault at ss_1p08V_125C, N = 16, so the entry stays in signoff/pending until that point locks.
+- In the CI run above the updn_swap_lock_time fault printed lock_us = 1000 at all nine points, at 5 mA and at no load, with the code at a rail from cycle 0. signoff counts no catch, because spec:lock_time fails without the fault at ss_1p08V_125C, N = 16, so the entry stays in signoff/pending until that point locks.
 - ss_1p08V_125C, N = 16 misses the four binding rows at 5 mA and headroom_noload at no load, as above.
 - d_cosim's default output delay of 1 ns lost code changes when inputs came closer together than that. In a first full run the switch code stopped following the RTL's accumulator (read back with $display in a copy of the RTL), and the loop hung at ff_1p32V_m40C, N = 16 at no load and lost LOCK after 256 cycles at tt_1p20V_27C, N = 8 at no load. The bench now sets the delay to 1 ps, and both points lock.
 - The shifter's delay is held at its value at the lock step, and the boost ring is a free-running oscillator that BOOST_EN gates, so a restart of the ring keeps its phase (plan:test:controller_ring_phase).
