@@ -149,3 +149,8 @@ A pending entry is a row of signoff/pending, which CI prints.
      - blocking
      - Period stages loaded by drawn pmos gates and wired by jumpers; TRIM chosen on both views.
      - tests/test_loop_schematic.py
+   * - DR28
+     - With enable high while VIN ramps slowly, the code winds up to full scale and lock comes late.
+     - major
+     - Enable rises only once VIN is inside 1.08 to 1.32 V; lock_time counts from that edge.
+     - Loop controller port table

@@ -205,7 +205,7 @@ The lower rail is code 0 with the dither unit low over the whole reference cycle
 | freg | clock | FDIV, F_REG divided by 2 in the level shifter; the divider counts n / 2 of its edges and the sigma-delta steps on it |
 | fboost | clock | boost ring clock |
 | n | input | divider ratio N, even (bit 0 is not used), 4 to 62 |
-| enable | input | 0 holds the loop at start (code 0, every switch off) |
+| enable | input | 0 holds the loop at start (code 0, every switch off); raise it only once VIN is inside 1.08 to 1.32 V, and lock_time is counted from that edge |
 | sw[9:0] | output | binary switch code |
 | swd | output | dither unit, from the sigma-delta on the 10 fraction bits |
 | lock | output | loop locked |
