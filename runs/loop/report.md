@@ -56,7 +56,7 @@ Every row holds before extraction at every point, ss_1p08V_125C, N = 16 included
 
 ## Cost
 
-`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. In the CI run above, which shared the machine's 8 cores with the window study, they took 163.3 to 206.7, and the ss_1p08V_125C, N = 16 staircase 91.3 core-seconds against the 48.8 above, so processor time measured on a loaded machine runs about twice that on a quiet one. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
+`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. On the present replica, whose period stages are loaded, they took 168.3 to 203.2 core-seconds each in the clean-clone CI run of commit 84c54d2, and one staircase 97.7 to 119.7 (48.8 above), so a run now costs 194 to 234 core-seconds and the nine runs 32.3 core-minutes against the plan's 15 (plan:budget:loop). The CI run of commit ed31ea8, which shared the machine's cores with the window study, gave the same total. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
 
 ## Transistor level
 
