@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import core, runner, tables, window_report
 
-F_REF_MHZ = 10.0
+F_REF_MHZ = core.F_REF_MHZ
 LOCKED_CYCLES = 384
 RIPPLE_CYCLES = 128
 MAX_CYCLES = 500

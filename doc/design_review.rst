@@ -145,7 +145,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - The shifter and its prescaler pass every edge at the new highest F_REG with FDIV's period at 2.0 ns or more, or the prescaler divides by 4.
      - Not measured yet (plan:level_up:highest_freg). The level_up rows at VREG = VIN are to run on the third drawing's highest frequency.
    * - DR27
-     - Before extraction the replica ran 1.6 times faster, so ff_1p32V_m40C locked under 0.70 V at N = 8 and 12.
+     - Before extraction the replica ran faster, so ff_1p32V_m40C locked under 0.70 V at N = 8 and 12.
      - blocking
      - Period stages loaded by drawn pmos gates and wired by jumpers; TRIM chosen on both views.
      - tests/test_loop_schematic.py

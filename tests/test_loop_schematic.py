@@ -18,9 +18,6 @@ N = (8, 12)
 FLOOR_V = 0.70
 HEADROOM_V = 0.10
 
-# Points that miss before extraction, each with its pending row
-MISSES = {}
-
 
 def read_values(path):
     """Figures by (row, corner, N) from signoff's values.csv; a garbled line fails."""
@@ -71,9 +68,7 @@ def schematic_values():
     return read_values(OUT / "spec" / "values.csv")
 
 
-@pytest.mark.parametrize("corner, n", [
-    pytest.param(corner, n, marks=pytest.mark.xfail(reason=MISSES[(corner, n)], strict=True)) if (corner, n) in MISSES else (corner, n)
-    for corner in CORNERS for n in N])
+@pytest.mark.parametrize("corner, n", [(corner, n) for corner in CORNERS for n in N])
 def test_vreg_stays_in_the_window_before_extraction(schematic_values, corner, n):
     problems = window_problems(schematic_values, corner, n)
     print(f"{corner}, N = {n}: " + ("; ".join(problems) or "inside the window at 5 mA and at no load"))

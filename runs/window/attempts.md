@@ -21,6 +21,6 @@ Two points miss: ss_1p08V_125C locks at 1.047 V and ss_1p08V_m40C does not reach
 |---|---|---|---|
 | 1 | Parallel NAND3 reset of every TRIM mux, no base period stages, 1.2 um margin pull-downs, faster falling edges | ss_1p08V_125C at 1.028 V; ss_1p08V_m40C at most 144.1 MHz at 1.00 V | full study at commit 2d9018c (1577 s, 509 runs; 4 misses, the other two ff, N = 8 at a 2.5 % least stage) |
 | 2 | Reset held only from the end of the read until the sense falls, the period chain started by its own gate, stronger mux and reset drivers (five variants) | ss, -40 C, 0.96 V, TRIM 0: 131.3 MHz for the one variant whose reset sets every mux at once (four reset NAND drivers); 131.1 to 148.1 MHz for four variants whose shorter reset was too weak to set the muxes in parallel and rippled through them again, so they were dropped; with the margin chain of attempt 3 the first variant's margins rose to 26 to 27 % at the attempt-1 lock VREG of ss_1p08V_125C, N = 12 and tt_1p20V_125C, N = 16 | runs of each extracted variant with the study's deck and a transient of the chain's nodes, made outside the repository (scripts not committed) |
-| 3 | Two ring gates, a stronger last margin stage and margin devices of L = 1.2 um, which brought ff, N = 8 to a 3.0 % least stage | ss_1p08V_125C at 1.047 V; ss_1p08V_m40C at most 140.2 MHz at 1.00 V | this study, commit 090dd06 |
+| 3 | Two ring gates, a stronger last margin stage and margin devices of L = 1.2 um, which brought ff, N = 8 to a 3.0 % least stage | ss_1p08V_125C at 1.047 V; ss_1p08V_m40C at most 140.2 MHz at 1.00 V | full study at commit 090dd06 |
 
 A one-hot TRIM selection (a decoded NAND tree instead of four 2:1 muxes in series) would take about half of the mux delay out of the precharge phase. It was not tried. By the estimate above it would still leave the ring short of 160 MHz at ss, -40 C, 0.96 V, unless the margin chain also tracks VREG more steeply than it does now.
