@@ -105,6 +105,7 @@ def main(argv=None):
     plant.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
     plant.add_argument("--extract", action="store_true", help="run make layout and signoff extract first")
     plant.add_argument("--netlist", default=str(core.NETLIST), help="extracted dldo_core netlist (default: %(default)s)")
+    plant.add_argument("--schematic", action="store_true", help="measure the schematic of cells/ and write runs/model/tables_schematic/")
     discrete = commands.add_parser("model", help="step the loop at every corner, N and load on the plant tables")
     discrete.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")
     discrete.add_argument("--out", default=".", help="project root to write runs/model/report.md under")
@@ -118,6 +119,13 @@ def main(argv=None):
         if arguments.command == "tables":
             if arguments.workers is not None and arguments.workers < 1:
                 raise tables.TableError("--workers needs a count of 1 or more")
+            if arguments.schematic:
+                if arguments.extract:
+                    raise tables.TableError("--schematic and --extract exclude each other")
+                netlist = core.write_schematic(arguments.runs)
+                core.measure(design, arguments.out, arguments.runs, arguments.workers, f"apadrop tables {arguments.spec} --schematic",
+                             commit_text(), netlist, layout=None, folder=core.SCHEMATIC_TABLES)
+                return 0
             if arguments.extract:
                 tables.extract(core.CELL)
             core.measure(design, arguments.out, arguments.runs, arguments.workers, f"apadrop tables {arguments.spec}", commit_text(),

@@ -15,6 +15,9 @@ from . import ring, runner, tables, window_report
 CELL = "dldo_core"
 PORTS = ("VIN VREG VSS SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SWD EN TRIM0 TRIM1 TRIM2 TRIM3 FREG FDIV BOOST_EN FBOOST").split()
 NETLIST = Path("build") / "extracted" / f"{CELL}.spice"
+# The schematic view: dldo_core and the four cells it instantiates, with the 8T cell that the replica's column is drawn from
+SCHEMATIC_CELLS = ("dldo_core", "dldo_switch_array", "dldo_replica", "sram8t_cell", "dldo_level_up", "dldo_boost_osc")
+SCHEMATIC_TABLES = Path("runs") / "model" / "tables_schematic"
 LAYOUT = Path("build") / "gds" / f"{CELL}.gds"
 TRIM_BITS = 4
 
@@ -91,6 +94,26 @@ class CoreTables:
 
 
 # Netlist
+def schematic_text(cells=Path("cells")):
+    """dldo_core's schematic with every cell under it, in one text whose sha1 names the view"""
+    texts = []
+    for name in SCHEMATIC_CELLS:
+        path = Path(cells) / f"{name}.spice"
+        if not path.is_file():
+            raise tables.TableError(f"{path} is missing")
+        texts.append(path.read_text().rstrip("\n") + "\n")
+    return "".join(texts)
+
+
+def write_schematic(folder, cells=Path("cells")):
+    """The schematic view as a netlist file in folder, for the tables' runs"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{CELL}_schematic.spice"
+    path.write_text(schematic_text(cells))
+    return path
+
+
 def take_netlist(path=NETLIST, layout=None):
     """The extracted dldo_core netlist; a missing or stale file, another cell or a foreign element stops the module."""
     path = Path(path)
@@ -440,8 +463,8 @@ def table_texts(found, netlist, command, source):
 
 
 def measure(design, out=".", root="build/tables", workers=None, command="apadrop tables", source="", netlist_path=NETLIST, layout=LAYOUT,
-            say=print):
-    """Every corner's tables on the extracted dldo_core, written under out/runs/model/tables."""
+            say=print, folder=tables.TABLES):
+    """Every corner's tables on a dldo_core netlist, written under out/folder."""
     started = time.monotonic()
     corners = tables.load_corners()
     netlist = take_netlist(netlist_path, layout)
@@ -460,7 +483,7 @@ def measure(design, out=".", root="build/tables", workers=None, command="apadrop
                                None, None, each, say) for corner in corners]
         found = [future.result() for future in futures]
 
-    folder = Path(out) / tables.TABLES
+    folder = Path(out) / folder
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for corner_tables in found:
