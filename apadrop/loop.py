@@ -18,6 +18,9 @@ EXTRA_PF = 100.0
 NO_LOCK_US = 1000.0
 CAP_FACTOR = {None: 1.0, "typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 LOADS_MA = (5.0, 0.0)
+# Runs held from enable: every load from none to 5 mA, for more reference cycles than the locked window's
+HELD_LOADS_MA = (0.0, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0)
+HELD_CYCLES = 1000
 EFFICIENCY_LOAD_A = 10e-3
 # Budget lines of the level shifter, the controller, the gate drivers and leakage, which the tables do not hold
 UNSIMULATED_UA = 20.0 + 120.0 + 20.0 + 10.0
@@ -70,6 +73,36 @@ class Result:
     efficiency_pct: float = math.nan
     quiescent_ua: float = math.nan
     problems: list = field(default_factory=list)
+
+
+@dataclass
+class Held:
+    """A run held from enable for cycles: LOCK's first rise, its first fall after that and VREG from that rise on, in us and V"""
+
+    cycles: int
+    lock_us: float = NO_LOCK_US
+    fell_us: float = math.nan
+    vreg_low: float = math.nan
+    vreg_high: float = math.nan
+
+
+def held_problems(figures, vin, lock_us=50.0, floor=0.70, headroom=0.10):
+    """What a held run misses: LOCK within lock_us that stays high to the end, and VREG within floor to VIN - headroom from LOCK on."""
+    if figures.lock_us >= NO_LOCK_US:
+        return [f"no LOCK in {figures.cycles} cycles"]
+    problems = []
+    if figures.lock_us > lock_us:
+        problems.append(f"LOCK rose at {figures.lock_us:.1f} us, over {lock_us:g} us")
+    if not math.isnan(figures.fell_us):
+        problems.append(f"LOCK fell at {figures.fell_us:.1f} us, {figures.fell_us - figures.lock_us:.1f} us after it rose")
+    if math.isnan(figures.vreg_low) or math.isnan(figures.vreg_high):
+        problems.append("VREG was not taken after LOCK")
+    else:
+        if figures.vreg_low < floor:
+            problems.append(f"VREG down to {figures.vreg_low:.3f} V, under {floor:.2f} V")
+        if vin - figures.vreg_high < headroom - 1e-9:
+            problems.append(f"VREG up to {figures.vreg_high:.3f} V, {vin - figures.vreg_high:.3f} V under VIN against {headroom:.2f} V")
+    return problems
 
 
 def interpolate(xs, ys, x):
@@ -231,6 +264,29 @@ def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, start=None,
     result.vreg = sum(last) / len(last)
     small_signal(result, plant, n, ctrl)
     return result
+
+
+def hold(plant, n, settings, ring_ns, cycles=HELD_CYCLES):
+    """Step one point from enable for cycles reference cycles, with no run rule to end it early."""
+    ctrl = controller.Controller(n, settings, ring_ns=ring_ns)
+    figures = Held(cycles=cycles)
+    vreg, phase = 0.0, 0.0
+    for number in range(cycles):
+        before = ctrl.code
+        ctrl.edge()
+        split = SUBSTEPS // 2 if ctrl.steps and ctrl.ref_on else 0
+        dither = Dither(ctrl)
+        samples, phase, edges, early = plant.cycle(vreg, phase, (before, ctrl.code_mid), split, dither, ctrl.fraction_bits)
+        vreg = samples[-1]
+        ctrl.fdiv(edges, early)
+        if ctrl.lock and figures.lock_us >= NO_LOCK_US:
+            figures.lock_us = (number + 1) / F_REF_MHZ
+            figures.vreg_low, figures.vreg_high = min(samples), max(samples)
+        elif figures.lock_us < NO_LOCK_US:
+            figures.vreg_low, figures.vreg_high = min(figures.vreg_low, *samples), max(figures.vreg_high, *samples)
+            if not ctrl.lock and math.isnan(figures.fell_us):
+                figures.fell_us = (number + 1) / F_REF_MHZ
+    return figures
 
 
 def longest_run(decisions):

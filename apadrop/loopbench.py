@@ -5,10 +5,11 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import core, runner, tables, window_report
+from . import core, cout, loop, runner, tables, window_report
 
 F_REF_MHZ = core.F_REF_MHZ
 LOCKED_CYCLES = 384
@@ -89,7 +90,7 @@ def controller_nets(inputs, outputs):
     return [NETS.get(bit, bit) for bit in inputs], [NETS.get(bit, bit) for bit in outputs]
 
 
-def context(found, point, load_ma, library, ports, header, cout, source):
+def context(found, point, load_ma, library, ports, header, cout, source, cycles=MAX_CYCLES + LOCKED_CYCLES):
     corner = found.corner
     steps = found.steps[point]
     grid, columns = found.vreg, found.columns
@@ -112,7 +113,57 @@ def context(found, point, load_ma, library, ports, header, cout, source):
         n_bits=[{"index": index, "level": (point.n >> index) & 1} for index in reversed(range(N_BITS))],
         bits_msb_first=[f"sw{bit}" for bit in reversed(range(CODE_BITS))], library=library,
         ctrl_inputs=controller_nets(*ports)[0], ctrl_outputs=controller_nets(*ports)[1],
-        step_ns=STEP_NS, max_step_ns=MAX_STEP_NS, stop_us=f"{(ENABLE_NS * 1e-3 + (MAX_CYCLES + LOCKED_CYCLES + 2) / F_REF_MHZ):.3f}")
+        step_ns=STEP_NS, max_step_ns=MAX_STEP_NS, stop_us=f"{(ENABLE_NS * 1e-3 + (cycles + 2) / F_REF_MHZ):.3f}")
+
+
+def found_of(measured, corner, point):
+    """One corner's tables as committed under runs/model, in the form that a run measures them: the steps of the point's TRIM."""
+    array = measured["array"][corner.name].columns
+    replica = [row for row in measured["replica"][corner.name].rows() if int(row["trim"]) == point.trim]
+    level = {round(row["vreg"], 4): row for row in measured["level"][corner.name].rows()}
+    if len(replica) < 2:
+        raise BenchError(f"{corner.name}: the replica table holds fewer than two steps at TRIM {point.trim}")
+    steps = []
+    for row in replica:
+        delay = level.get(round(row["vreg"], 4))
+        if delay is None:
+            raise BenchError(f"{corner.name}: the level table has no step at {row['vreg']:.4f} V")
+        steps.append(core.StepFigures(row["vreg"], row["freg_mhz"], row["ivreg_ua"], row["freg_mhz"] / 2, delay["rise_ps"], delay["fall_ps"]))
+    found = core.CoreTables(corner, list(array["vreg"]), {name: list(values) for name, values in array.items() if name != "vreg"})
+    found.steps[point] = steps
+    found.boost_ns = measured["boost"][corner.name]["period_ns"]
+    return found
+
+
+PLANT = "plant"
+
+
+def write_plant(found, netlist, folder, command):
+    """The tables that a run measured, in the form of runs/model/tables, with a boost table of the one corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in core.table_texts(found, netlist, command, "measured in this run").items():
+        tables.write(folder / name, text)
+    corner = found.corner
+    row = [corner.name, corner.process, f"{corner.temp:g}", f"{corner.vin:g}", f"{found.boost_ns:.4f}", f"{found.boost_ua:.3f}"]
+    text = tables.csv_text(tables.header(command, "measured in this run", netlist), [], ("corner", *tables.COLUMNS["boost"]), [row])
+    tables.write(folder / "boost.csv", text)
+    return folder
+
+
+def read_plant(folder, corner, point):
+    """A run's tables as write_plant left them, for the point's TRIM."""
+    folder = Path(folder)
+    try:
+        measured = {kind: {corner.name: tables.read_table(folder / f"{kind}_{corner.name}.csv", tables.COLUMNS[kind], **keys)}
+                    for kind, keys in (("array", {}), ("replica", {"key": "trim"}), ("level", {}))}
+        boost = tables.read_table(folder / "boost.csv", ("corner", *tables.COLUMNS["boost"]), rising=None)
+    except tables.TableError as error:
+        raise BenchError(str(error)) from None
+    measured["boost"] = {row["corner"]: row for row in boost.rows()}
+    if corner.name not in measured["boost"]:
+        raise BenchError(f"{folder / 'boost.csv'} has no row for {corner.name}")
+    return found_of(measured, corner, point), measured
 
 
 # Controller library
@@ -248,6 +299,28 @@ def analyse(data, vin, enable_s=ENABLE_NS * 1e-9):
     return figures
 
 
+def held(data, vin, cycles, enable_s=ENABLE_NS * 1e-9):
+    """Figures of a run held for cycles reference cycles: LOCK's first rise, its first fall after that, and VREG from that rise on."""
+    time_points, vreg, locked = (data.get(name, []) for name in ("time", "vreg", "locked"))
+    if len(time_points) < 2 or not len(time_points) == len(vreg) == len(locked):
+        raise BenchError("the run wrote no trace")
+    end = enable_s + cycles * 1e-6 / F_REF_MHZ
+    if time_points[-1] < end:
+        raise BenchError(f"the run ends {(end - time_points[-1]) * 1e6:.2f} us before its {cycles} cycles do")
+    figures = loop.Held(cycles=cycles)
+    rises, falls = crossing_times(time_points, locked)
+    rise = next((t for t in rises if enable_s < t <= end), None)
+    if rise is None:
+        return figures
+    figures.lock_us = (rise - enable_s) * 1e6
+    fall = next((t for t in falls if rise < t <= end), None)
+    if fall is not None:
+        figures.fell_us = (fall - enable_s) * 1e6
+    after = [v for t, v in zip(time_points, vreg) if rise <= t <= end]
+    figures.vreg_low, figures.vreg_high = min(after), max(after)
+    return figures
+
+
 def names(load_ma):
     """Printed names of the four rows and the settling, at 5 mA under the locked names, at no load under the project's own."""
     if load_ma > 0:
@@ -302,6 +375,7 @@ def run_bench(root=".", say=print):
     found = core.measure_corner(corner, [point], netlist, samples, folder / "tables", header=header,
                                 include=Path(environment["SIGNOFF_NETLIST"]).resolve(), workers=1, say=say)
     say(f"tables: {found.core_seconds:.1f} core-seconds")
+    write_plant(found, netlist, folder / PLANT, "apadrop tables code inside benches/loop.py")
 
     # Build the controller from this tree's RTL and run both loads
     library, inputs, outputs = build_library(folder / "controller", Path(root) / "rtl", say)
@@ -321,3 +395,44 @@ def run_bench(root=".", say=print):
     for line in lines:
         print(line)
     return 0
+
+
+# Held runs from no load to 5 mA
+def project_points(root=".", n=(8, 12, 16)):
+    """Every project corner and N with its TRIM entry, by (corner name, N), and each corner's capacitor corner."""
+    root = Path(root)
+    corners = tables.load_corners(root / tables.LIMITS)
+    caps = {entry["name"]: entry.get("cap", "typ") for entry in tomllib.loads((root / tables.LIMITS).read_text())["corner"]}
+    codes, locks = tables.trim_codes(root / tables.WINDOW / "trim_table.toml"), tables.lock_points(root / tables.WINDOW / "report.md")
+    points = core.points_of({"reference": {"n": list(n)}}, corners, codes, locks)
+    return {(point.corner.name, point.n): point for point in points}, caps
+
+
+def held_runs(design, plants, caps, folder, root=".", loads=loop.HELD_LOADS_MA, cycles=loop.HELD_CYCLES, workers=None, say=print):
+    """Every load at every point of plants, {(corner, N): (tables found, tables loaded, source)}: the RTL through d_cosim and the
+    loop model, each held for cycles reference cycles. Returns {(corner, N, load): {"bench": Held, "model": Held, "seconds": s}}."""
+    root, folder = Path(root), Path(folder)
+    settings = loop.settings_of(design)
+    drawn_pf = cout.plan(design).capacitance_pf()
+    library, inputs, outputs = build_library(folder / "controller", root / "rtl", say)
+    jobs, models, corners = [], {}, {}
+    for (name, n), (found, measured, source) in plants.items():
+        corner, cap = found.corner, caps[found.corner.name]
+        corners[name] = corner
+        point = next(iter(found.steps))
+        header = core.kit_header(corner) + f"\n.lib cornerCAP.lib cap_{cap}"
+        for load in loads:
+            context_ = context(found, point, load, str(library), (inputs, outputs), header, (root / "cells" / "dldo_cout.spice").resolve(), source,
+                               cycles=cycles)
+            jobs.append(runner.Job(f"{name}_n{n}_{load:g}ma", "loop.sp.j2", context_, data="trace.dat",
+                                   columns=("time", "vreg", "code", "dither", "locked")))
+            plant = loop.Plant(measured["array"][name], measured["replica"][name], point.trim, drawn_pf * loop.CAP_FACTOR[cap], load,
+                               measured["level"][name])
+            models[(name, n, load)] = loop.hold(plant, n, settings, measured["boost"][name]["period_ns"], cycles)
+    results = runner.run_all(jobs, folder / "runs", workers=workers, say=lambda text: None)
+    figures = {}
+    for (name, n, load), model in models.items():
+        result = results[f"{name}_n{n}_{load:g}ma"]
+        figures[(name, n, load)] = {"bench": held(result.data, corners[name].vin, cycles), "model": model, "seconds": result.cpu_seconds}
+    say(f"{len(jobs)} bench runs took {sum(result.cpu_seconds for result in results.values()):.1f} core-seconds")
+    return figures

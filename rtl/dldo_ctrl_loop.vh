@@ -5,6 +5,6 @@
 `define DLDO_KICK 32
 `define DLDO_KICK_SHIFT 9
 `define DLDO_PULSE 2
-`define DLDO_PULSE_SHIFT 6
+`define DLDO_PULSE_SHIFT 7
 `define DLDO_WINDOW 255
 `define DLDO_LOCK_CHANGES 8

@@ -284,8 +284,6 @@ def test_the_model_runs_on_the_committed_tables(committed):
     assert seconds < 10.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:model:noload_drop in signoff/pending: at no load the model loses LOCK 257 to 267 "
-                                       "cycles after it rises at ff_1p32V_m40C, N = 8, 12 and 16 and tt_1p20V_27C, N = 12")
 def test_every_point_meets_the_limits_but_the_window_misses(committed):
     # DR11, DR19: every corner and N at 5 mA and at no load
     _, report, _ = committed
