@@ -36,7 +36,7 @@ def side_cells(held):
 def main():
     design = spec.load(ROOT / "specs" / "sg13g2_dldo.toml")
     points, caps = loopbench.project_points(ROOT)
-    corners = list({point.corner for point in points.values()})
+    corners = list(dict.fromkeys(point.corner for point in points.values()))
     started = time.monotonic()
     lines, misses, seconds = [], [], 0.0
     for view, folder in VIEWS:
