@@ -107,7 +107,7 @@ A pending entry is a row of signoff/pending, which CI prints.
    * - DR19
      - At no load only the replica (about 25 uA, 150 uS) loads VREG at ff_1p32V_m40C, N = 8, so 1/32 LSB is about 15 mV and the output pole lies near 17 reference cycles. A rough model gave 89 to 400 mV for every I, P and C_OUT it tried. Printing the no-load run under the binding names would also make the 5 mA ripple row a no-load row.
      - blocking
-     - An 8 kohm rppd bleeder from VREG to VSS in dldo_switch_array, 10 fraction bits, an integral step and a kick that scale with the code ((acc >> 11) OR 1 and (acc >> 9) OR 32 in 1/1024 LSB), burst pulses that scale with the code under 64 LSB, a mean at full precision and a drop window of 255. The no-load figures are rows of the project's own configuration with the binding rows' limits.
+     - An 8 kohm rppd bleeder from VREG to VSS in dldo_switch_array, 10 fraction bits, an integral step and a kick that scale with the code ((acc >> 11) OR 1 and (acc >> 9) OR 32 in 1/1024 LSB), burst pulses that scale with the code under 128 LSB, a mean at full precision and a drop window of 255. The no-load figures are rows of the project's own configuration with the binding rows' limits.
      - runs/model/report.md (three attempts in its last section), tests/test_loop.py (test_every_point_meets_the_limits_but_the_window_misses) and the loop bench's no-load rows (runs/loop/report.md).
    * - DR20
      - LOCK may rise 0.25 to 2 LSB off. Removing that at 1/32 LSB a cycle took 40 to 101 equal decisions and gave 37 to 76 mV over the 256 cycles after LOCK, against 15 to 21 mV in the limit cycle. A short drop window loses LOCK, and a long one fails the ripple on the settling.
@@ -154,3 +154,8 @@ A pending entry is a row of signoff/pending, which CI prints.
      - major
      - Enable rises only once VIN is inside 1.08 to 1.32 V; lock_time counts from that edge.
      - Loop controller port table
+   * - DR29
+     - At light load LOCK rose up to a third of the code off its settled value; 255 equal decisions then dropped LOCK.
+     - blocking
+     - Last burst pulses of 1/128 of the code.
+     - tests/test_light_load.py

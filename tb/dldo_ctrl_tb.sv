@@ -60,7 +60,7 @@ module dldo_ctrl_tb;
     // Burst monitor
     // Filter steps show at the ports as code changes, and steps one ring period apart belong to one
     // burst. After its first step, which may be a mean reload, a burst moves one LSB a step in one
-    // direction, at most 16 steps. Below 64 LSB a pulse moves the code by a fraction, so the ports
+    // direction, at most 16 steps. Below WHOLE a pulse moves the code by a fraction, so the ports
     // show fewer steps, and a gap between them can split one burst in two. It may run past the next fref edge only until the ring domain
     // sees that edge, which is at most two ring periods. Where a run records the decisions, every
     // burst must step the way of the decision that started it.
@@ -209,6 +209,8 @@ module dldo_ctrl_tb;
     // edges 3 and 5, so the first clears the pending UP and the second leaves DN. A divider that
     // counted n edges would rise on edge 3 alone and leave UP.
     localparam int OBS_EDGES = 24;
+    // Burst pulses are whole LSBs from this code on, fractions below it
+    localparam int WHOLE = 1 << `DLDO_PULSE_SHIFT;
     reg [OBS_EDGES-1:0] obs_bits = '0;
     reg                 obs_done = 1'b0;
     always @(posedge fref) begin
@@ -453,7 +455,7 @@ module dldo_ctrl_tb;
             repeat (count) begin
                 @(posedge fref);
                 now = sw;
-                if (last < 64 || now < 64) fail("climb check below 64 LSB, where pulses are fractions");
+                if (last < WHOLE || now < WHOLE) fail("climb check below WHOLE, where pulses are fractions");
                 if (now != last + burst) begin
                     $display("code %0d after %0d", now, last);
                     fail("burst size wrong");
@@ -530,8 +532,9 @@ module dldo_ctrl_tb;
     endfunction
 
     // Lock and unlock by decisions, over ring phases
-    // Phase 0 climbs from enable against the boost model to code 313, where every pulse is a whole
-    // LSB. Each later phase drops LOCK with a long run, which must give full bursts of 16 again.
+    // Phase 0 climbs from enable against the boost model for 90 cycles, well past WHOLE, where every
+    // pulse is a whole LSB. Each later phase drops LOCK with a long run, which must give full bursts
+    // of 16 again.
     task automatic run_handover;
         integer phase;
         integer count;
@@ -540,7 +543,7 @@ module dldo_ctrl_tb;
             drive = 3'd1;
             start();
             model_reset();
-            model_play(repeated("1", 48));
+            model_play(repeated("1", 90));
             $display("climbed with the boost model to code %0d", sw);
             for (phase = 0; phase < 17; phase = phase + 1) begin
                 drive = phase[0] ? 3'd2 : 3'd1;
@@ -603,7 +606,7 @@ module dldo_ctrl_tb;
                 fail("first fall from full scale not one burst of 16");
             end
 
-            // Pulses above 64 LSB are whole LSBs, so the fraction stays at 1023/1024 and the
+            // Pulses from WHOLE on are whole LSBs, so the fraction stays at 1023/1024 and the
             // residue runs down by one on each freg edge: swd is low exactly once in 1024 edges.
             lows = 0;
             repeat (1024) begin
@@ -623,9 +626,9 @@ module dldo_ctrl_tb;
             if (sw != 10'd0) fail("no fall to zero with a fast divider");
             $display("code 0 reached at cycle %0d", cycles);
 
-            // Below one LSB the pulses shrink with the fraction, (acc >> 6) | 2, and bursts of 8
-            // run it out within 30 cycles
-            wait_cycles(30);
+            // Below one LSB the pulses shrink with the fraction, (acc >> 7) | 2 and at least 2 units,
+            // so bursts of 8 run it out within 37 cycles, 291 pulses from 1023
+            wait_cycles(40);
 
             // Check on every divider edge, so a single dither pulse is seen
             count = cycles;
@@ -661,8 +664,9 @@ module dldo_ctrl_tb;
             wait_cycles(3);
             #(period_ns / 4.0) enable = 1'b1;
             model_reset();
-            model_play(repeated("0", 36));
+            model_play(repeated("0", 70));
             $display("restart in a burst: climb matched the boost model to code %0d", sw);
+            if (sw < WHOLE + 32) fail("restart climb did not reach whole-LSB pulses");
 
             // Reverse once: the first reversal since the restart loads no mean and keeps the
             // burst of 16 for its cycle
@@ -764,7 +768,7 @@ module dldo_ctrl_tb;
     endtask
 
     // Accumulator floor at burst size 1
-    // The lead-in leaves one pulse a cycle at code 61, where each pulse is (acc >> 6) | 2 and
+    // The lead-in leaves one pulse a cycle at code 3 + 855, where each pulse is (acc >> 7) | 2 and
     // shrinks with the code. After 255 repeats the long run brings back bursts of 16, which take
     // the code to the floor. The boost model checks every code, and zero must then hold with no
     // dither pulse.
@@ -789,7 +793,7 @@ module dldo_ctrl_tb;
     endtask
 
     // Lock and unlock at several ring speeds and lock instants
-    // Filter clocks are seen at the ports as code steps, 16 per cycle in a full burst above 64 LSB.
+    // Filter clocks are seen at the ports as code steps, 16 per cycle in a full burst from WHOLE on.
     // Locked, one filter step per cycle moves the code by at most the integral step plus twice
     // the kick, so the bound on a locked move grows with the code.
     task automatic run_clocks;
@@ -865,24 +869,21 @@ module dldo_ctrl_tb;
     // 1 is UP without freg edges, 5 and 6 are UP and DN with observation edges. Worked codes,
     // each the code after the previous step's decision, as LSB + units of 1/1024:
     //  - Enable rises before step 0. The reference domain leaves reset with edge 1 and raises
-    //    boost_en at edge 2, so the first burst of 16 follows decision 3. Below 64 LSB a pulse is
-    //    (acc >> 6) | 2, so from 0 the first pulses are 2 units, and the climb reads 32, 64, 112,
-    //    150, 182, 225, 288, 393, 495, 652, 834, 1 + 55, ..., 57 + 435 after 28 bursts. The 29th
-    //    crosses 64 LSB at 65 + 12 and steps on in whole LSBs to 73 + 12, and the 30th gives
-    //    89 + 12, so the fraction is 12 from then on.
+    //    boost_en at edge 2, so the first burst of 16 follows decision 3. Below WHOLE (128 LSB) a
+    //    pulse is (acc >> 7) | 2, so from 0 the pulses are 2 units up to 127 and 3 from 128 to 255,
+    //    and the climb reads 32, 64, 96, 128, 176 (sixteen of 3), 224, 267 (eleven of 3 to 257, then
+    //    five of 2), ..., 3 + 1018 after 29 bursts and 4 + 542 after the 30th.
     //  - Decision 33 is the divider's first activity (drive 7) and must be DN. As reversal 1 it
-    //    loads no mean: it records 89 + 12 and this cycle's burst keeps the old size, 73 + 12.
-    //    Of its five freg edges the reset synchroniser takes two, so the residue is 3 x 12 = 36.
-    //  - The burst halves to 8: 65 + 12, then from 65 + 12 two whole LSBs to 63 + 12 and six
-    //    fractional pulses of 1010, 994, 978, 963, 946 and 931 to 57 + 334, then 50 + 550.
-    //  - Reversal 2 (decision 37, UP): the first pulse loads the mean of 50 + 550 and 89 + 12
-    //    at full precision, (51750 + 91148) / 2 = 71449 = 69 + 793, and the other 7 pulses of
-    //    the burst of 8 step on, 76 + 793; then 80 + 793 and 84 + 793 in fours.
-    //  - Reversal 3 (DN, burst 4): mean(84 + 793, 50 + 550) = 67 + 671, less 3 is 64 + 671.
-    //    Reversal 4 (UP, burst 2): mean(64 + 671, 84 + 793) = 74 + 732, plus 1 is 75 + 732.
-    //    From there each burst is one pulse, so each reversal loads the mean alone, of the code
-    //    and the code before the last reversal: 70 + 189, 72 + 972, 71 + 580, 72 + 264,
-    //    71 + 934, 72 + 87, 71 + 1022 and 72 + 42.
+    //    loads no mean: it records 4 + 542 and this cycle's burst keeps the old size, 3 + 1011.
+    //    Of its five freg edges the reset synchroniser takes two, so the residue is 3 x 542 mod 1024.
+    //  - The burst halves to 8: 3 + 767, 3 + 522, 3 + 305.
+    //  - Reversal 2 (decision 37, UP): the first pulse loads the mean of 3 + 305 and 4 + 542 at full
+    //    precision, (3377 + 4638) / 2 = 4007, and the other 7 pulses of the burst of 8 step on,
+    //    three of (4007 >> 7) | 2 = 31 to 4100, then four of (4100 >> 7) | 2 = 34, to 4236 = 4 + 140;
+    //    then 4 + 280 and 4 + 416 in fours.
+    //  - Later reversals load the mean of the code and the code before the last reversal, and
+    //    step on with the rest of their burst: 3 + 782, 4 + 121, then one pulse a cycle, 3 + 963,
+    //    4 + 30, 3 + 1008, 4 + 7, 3 + 1019, 4 + 1, 3 + 1022 and 3 + 1023.
     //  - The burst is down to one pulse from decision 42, so the changes at decisions 42 to 49
     //    are the eight that raise LOCK at edge 49.
     task automatic script_to_lock;
@@ -892,19 +893,19 @@ module dldo_ctrl_tb;
         integer i;
         begin
             script = {"111", repeated("1", 30), "76665556565656565"};
-            want_sw = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 2, 2,
-                        3, 4, 6, 7, 10, 12, 16, 21, 27, 34, 44, 57, 73, 89, 73, 65, 57, 50, 76, 80,
-                        84, 64, 75, 70, 72, 71, 72, 71, 72, 71};
-            want_frac = '{0, 0, 0, 0, 32, 64, 112, 150, 182, 225, 288, 393, 495, 652, 834, 55, 371, 768, 259, 922,
-                          738, 794, 134, 885, 89, 955, 601, 271, 270, 976, 824, 435, 12, 12, 12, 12, 334, 550, 793, 793,
-                          793, 671, 732, 189, 972, 580, 264, 934, 87, 1022};
+            want_sw = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0,
+                        0, 0, 1, 1, 1, 1, 1, 2, 2, 2, 3, 3, 3, 4, 3, 3, 3, 3, 4, 4,
+                        4, 3, 4, 3, 4, 3, 4, 3, 4, 3};
+            want_frac = '{0, 0, 0, 0, 32, 64, 96, 128, 176, 224, 267, 299, 331, 363, 400, 448, 496, 574, 675, 785,
+                          881, 990, 111, 283, 448, 655, 887, 120, 416, 755, 105, 531, 1018, 542, 1011, 767, 522, 305, 140, 280,
+                          416, 782, 121, 963, 30, 1008, 7, 1019, 1, 1022};
             n = 6'd8;
             drive = 3'd1;
             start();
             for (i = 0; i < 50; i = i + 1) begin
                 scripted_step(i, script[i] - "0", want_sw[i],
                               (script[i] == "5" || script[i] == "6") ? want_frac[i] : -1, i >= 49, i >= 2);
-                if (i == 33) dither_r = 3 * 12;
+                if (i == 33) dither_r = (3 * 542) % LSB;
             end
             $display("worked codes up to LOCK at step 49 matched, code %0d", sw);
         end
@@ -916,10 +917,11 @@ module dldo_ctrl_tb;
     // and the ring stops at edge 53, so decisions 50 and 51 step nothing. From decision 52 each
     // decision moves the code by the integral step (acc >> 11) | 1, and a decision against the
     // last step adds twice the kick (acc >> 9) | 32, so the code itself carries the kick. From
-    // 72 + 42 (73770 units, integral 37, kick 176): DN reverses, 73770 - 37 - 352 = 71 + 677;
-    // UP reverses, + 36 + 350 = 72 + 38; DN 71 + 673, UP 72 + 34; then UP steps of 37 give
-    // 72 + 71, 108, 145; DN reverses, 145 - 37 - 352 = 71 + 780, and DN steps 35 down
-    // (acc >> 11 is 35 there) to 745, 710, 675; UP reverses, + 35 + 350 = 72 + 36, then 72 + 73.
+    // 3 + 1023 (4095 units, integral 1, kick 39): DN reverses, 4095 - 1 - 78 = 3 + 944; UP
+    // reverses, + 1 + 78 = 3 + 1023; DN 3 + 944, UP 3 + 1023; then UP steps carry into the next
+    // LSB, 4 + 0, and from 4096 the integral is 2 | 1 = 3: 4 + 3, 4 + 6; DN reverses with a kick of
+    // 8 | 32 = 40, 4102 - 3 - 80 = 3 + 947, and DN steps of 1 give 946, 945, 944; UP reverses,
+    // + 1 + 78 = 3 + 1023, then 4 + 0 and 4 + 3.
     // The fraction is read through swd, so the sigma-delta is checked along with the kick.
     task automatic run_arith;
         string script;
@@ -932,27 +934,26 @@ module dldo_ctrl_tb;
         begin
             script_to_lock();
             script = "6565655556666555";
-            want_sw = '{72, 72, 72, 71, 72, 71, 72, 72, 72, 72, 71, 71, 71, 71, 72, 72};
-            want_frac = '{42, 42, 42, 677, 38, 673, 34, 71, 108, 145, 780, 745, 710, 675, 36, 73};
+            want_sw = '{3, 3, 3, 3, 3, 3, 3, 4, 4, 4, 3, 3, 3, 3, 3, 4};
+            want_frac = '{1023, 1023, 1023, 944, 1023, 944, 1023, 0, 3, 6, 947, 946, 945, 944, 1023, 0};
             for (i = 0; i < 16; i = i + 1)
                 scripted_step(50 + i, script[i] - "0", want_sw[i], want_frac[i], 1'b1, i < 3);
             $display("worked kicks and sigma-delta pulses matched, code %0d", sw);
 
-            // A run of DN from 72 + 110 (73838): decision 66 reverses, 73838 - 36 - 2 x 176 =
-            // 71 + 745, and decisions 67 to 325 are reference steps of (acc >> 11) | 1, which
-            // shrink from 35 to 31 on the way down: 71 + 710, 675, 640, ..., 63 + 344 after
-            // decision 321. Decision 322 is the 256th repeat after the reversal, the first run
-            // longer than the window, so LOCK drops at edge 322 and not before, with the code at
-            // 63 + 313. The ring starts at edge 323, the select moves at 324 and the reference
-            // side lets go at 326, so decisions 323 to 325 still step, to 63 + 220, decision 326
-            // steps nothing and the burst of 16 is back from decision 327, without a kick and
-            // keeping the fraction while the pulses are fractions: 49 + 131, 38 + 185, 29 + 687,
-            // 23 + 60, ..., 10 + 825 after decision 333, and 8 + 403 after decision 334.
+            // A run of DN from 4 + 3 (4099): decision 66 reverses, 4099 - 3 - 2 x 40 = 3 + 944, and
+            // decisions 67 to 325 are reference steps of (acc >> 11) | 1, which is 1 under 4096:
+            // 3 + 943, 942, ..., 3 + 689 after decision 321. Decision 322 is the 256th repeat after
+            // the reversal, the first run longer than the window, so LOCK drops at edge 322 and not
+            // before, with the code at 3 + 688. The ring starts at edge 323, the select moves at 324
+            // and the reference side lets go at 326, so decisions 323 to 325 still step, to 3 + 685,
+            // decision 326 steps nothing and the burst of 16 is back from decision 327, without a
+            // kick and keeping the fraction while the pulses are fractions: 3 + 238, 2 + 863, ...,
+            // 1 + 494 after decision 333, and 1 + 323 after decision 334.
             // Decision 335 (UP) is the first boost reversal since LOCK dropped. The reference steps
             // cleared the reversal record, so it must load no mean: a mean with the last boost
-            // reversal before lock (71 + 1022) would give 50 + 743. Its burst keeps the size of
-            // 16, up to 10 + 786, and decision 336 steps 8 pulses to 12 + 202.
-            acc = 73838;
+            // reversal before lock (3 + 1022) would give 2 + 1012. Its burst keeps the size of 16,
+            // up to 1 + 492, and decision 336 steps 8 pulses to 1 + 598.
+            acc = 4099;
             reversed = 1'b0;
             for (i = 66; i <= 337; i = i + 1) begin
                 j = i - 1;
@@ -966,9 +967,9 @@ module dldo_ctrl_tb;
                 end else if (j == 336) begin
                     repeat (8) acc = pulsed(acc, 1'b1);
                 end
-                if (j == 321 && acc != 64856) fail("worked code after decision 321 not 63 + 344");
-                if (j == 333 && acc != 11065) fail("worked code after decision 333 not 10 + 825");
-                if (j == 335 && acc != 11026) fail("worked code after decision 335 not 10 + 786");
+                if (j == 321 && acc != 3761) fail("worked code after decision 321 not 3 + 689");
+                if (j == 333 && acc != 1518) fail("worked code after decision 333 not 1 + 494");
+                if (j == 335 && acc != 1516) fail("worked code after decision 335 not 1 + 492");
                 scripted_step(i, i < 335 ? 6 : 5, acc / LSB, acc % LSB, i < 322, i >= 323);
             end
             $display("LOCK dropped on the 256th repeat; bursts of 16 and a reversal with no mean to code %0d", sw);
@@ -978,11 +979,11 @@ module dldo_ctrl_tb;
     // Clock switch hand-over with the ring stalled
     // The reference side may take the filter clock only after the boost side has seen the select
     // fall on two ring edges. With the ring held still from the middle of the locking cycle,
-    // boost_en must stay high and the code must stay at 72 + 42. Once the ring runs again the
+    // boost_en must stay high and the code must stay at 3 + 1023. Once the ring runs again the
     // boost side lets go, the reference side takes over at the second fref edge after (edge 59)
-    // and the ring stops at the third. From 73770, decision 59 (UP, the way of the last burst)
-    // adds the integral step alone, 72 + 79; DN reverses, - 37 - 352 = 71 + 714; UP reverses,
-    // + 36 + 350 = 72 + 75; DN 71 + 710; UP 72 + 71; and UP 72 + 108.
+    // and the ring stops at the third. From 4095, decision 59 (UP, the way of the last burst)
+    // adds the integral step alone, 4 + 0; DN reverses, - 3 - 80 = 3 + 941; UP reverses,
+    // + 1 + 78 = 3 + 1020; DN 3 + 941; UP 3 + 1020; and UP 3 + 1021.
     task automatic run_switch;
         integer i;
         string script;
@@ -992,12 +993,12 @@ module dldo_ctrl_tb;
             script_to_lock();
             #49 ring_hold = 1'b1;
             for (i = 0; i < 8; i = i + 1)
-                scripted_step(50 + i, i[0] ? 5 : 6, 72, 42, 1'b1, 1'b1);
+                scripted_step(50 + i, i[0] ? 5 : 6, 3, 1023, 1'b1, 1'b1);
             $display("ring held for 8 cycles: no hand-over, code held");
             #49 ring_hold = 1'b0;
             script = "65656555";
-            want_sw = '{72, 72, 72, 71, 72, 71, 72, 72};
-            want_frac = '{42, 42, 79, 714, 75, 710, 71, 108};
+            want_sw = '{3, 3, 4, 3, 3, 3, 3, 3};
+            want_frac = '{1023, 1023, 0, 941, 1020, 941, 1020, 1021};
             for (i = 0; i < 8; i = i + 1)
                 scripted_step(58 + i, script[i] - "0", want_sw[i], want_frac[i], 1'b1, i < 2);
             $display("hand-over after the ring ran again matched, code %0d", sw);
@@ -1005,8 +1006,8 @@ module dldo_ctrl_tb;
     endtask
 
     // Restart in lock, then lock at code 0
-    // The first part is the arith run up to the first kick, 71 + 677, and enable drops after 10
-    // of the 24 observation edges, when the residue holds ten more additions of 677; the
+    // The first part is the arith run up to the first kick, 3 + 944, and enable drops after 10
+    // of the 24 observation edges, when the residue holds ten more additions of 944; the
     // restart must clear it. After the restart, in units (every code is under one LSB, where a
     // pulse is 2 units up to 127):
     //  - Decision 2 has one divider edge (drive 5) in the cycle after the reference domain leaves
@@ -1033,11 +1034,11 @@ module dldo_ctrl_tb;
             script_to_lock();
             script = "656";
             for (i = 0; i < 3; i = i + 1)
-                scripted_step(50 + i, script[i] - "0", 72, 42, 1'b1, 1'b1);
+                scripted_step(50 + i, script[i] - "0", 3, 1023, 1'b1, 1'b1);
             drive = 3'd5;
             #(period_ns * 0.51 - 1.0 + 10 * 2.0 + 0.5);
             enable = 1'b0;
-            $display("enable dropped in lock at code %0d + 677/1024, cycle %0d", sw, cycles);
+            $display("enable dropped in lock at code %0d + 944/1024, cycle %0d", sw, cycles);
             start();
             script = "1151666566656656565656565565";
             want_frac = '{-1, -1, 0, -1, 16, 8, 4, 0, 10, 5, 3, 1, 5, 3, 1, 3, 2, 2, 2, 2,
@@ -1075,8 +1076,8 @@ module dldo_ctrl_tb;
     // A burst of 16 and the synchroniser's latency do not fit in a reference cycle at 6.25 or 7 ns,
     // so each full burst is cut where the ring domain sees the next fref edge. If q ring periods
     // separate the rising ring edges that first sample two fref edges, a cut burst holds q - 1
-    // steps: 15 at 6.25 ns, 13 or 14 at 7 ns. Below 64 LSB a pulse is a fraction of an LSB and
-    // the ports show no step for most pulses, so only bursts above 64 LSB are counted. The run
+    // steps: 15 at 6.25 ns, 13 or 14 at 7 ns. Below WHOLE a pulse is a fraction of an LSB and
+    // the ports show no step for most pulses, so only bursts from WHOLE on are counted. The run
     // climbs, reverses at full burst, locks,
     // drops LOCK on a long run and locks again, with the burst monitor checking every burst
     // against its decision.
@@ -1107,15 +1108,16 @@ module dldo_ctrl_tb;
             start();
             checks = 0;
 
-            // Climb at full burst, checking the cuts once the pulses are whole LSBs
-            for (i = 0; i < 48; i = i + 1) begin
+            // Climb at full burst, checking the last 8 cuts, where the pulses are whole LSBs
+            for (i = 0; i < 88; i = i + 1) begin
                 decide(1);
-                if (i >= 40) begin
+                if (i >= 80) begin
                     checked[checks] = cycles;
                     checks = checks + 1;
                 end
             end
             $display("climbed to code %0d, cycle %0d", sw, cycles);
+            if (sw < WHOLE + 16) fail("climb did not reach whole-LSB pulses");
 
             // Reverse at full burst, then bursts of 8
             decide(2);

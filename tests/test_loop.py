@@ -11,9 +11,10 @@ from conftest import ROOT, SPEC
 
 VREGS = [0.0, 0.4, 0.8, 1.2]
 LIMITS = {"lock_us": 50.0, "vreg_floor": 0.70, "headroom": 0.10, "ripple_mv": 20.0}
-SETTINGS = controller.Settings()
+# The shipped settings, from the spec file's [loop] section
+SETTINGS = loop.settings_of(spec.load(SPEC))
 # Whole-LSB steps in lock: an integral step of 1024 units, no kick, no scaling with the code (bursts as chosen)
-WHOLE = controller.Settings(integral=1024, integral_shift=20, kick=0, kick_shift=20)
+WHOLE = controller.Settings(integral=1024, integral_shift=20, kick=0, kick_shift=20, pulse_shift=SETTINGS.pulse_shift)
 
 # Points the replica's regulation window misses (plan:window:ss_1p08V_125C:n16): the lock VREG lies within 0.1 V of VIN
 WINDOW_MISSES = {("ss_1p08V_125C", 16, 5.0), ("ss_1p08V_125C", 16, 0.0)}
@@ -344,8 +345,6 @@ def test_whole_lsb_steps_limit_cycle_and_the_fraction_bits_do_not():
     assert fine.ripple_mv <= 20.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:test:two_lsb_ripple in signoff/pending: after +2 LSB at LOCK the ripple at "
-                                       "ff_1p32V_m40C, N = 8, 5 mA reads 23.2 mV against the model's 20 mV")
 def test_a_two_lsb_error_at_lock_settles_inside_the_window(monkeypatch):
     # DR20: LOCK stays high, and the ripple after the settling allowance stays under 20 mV
     plant, ring_ns = corner_plant("ff_1p32V_m40C", 8)
@@ -369,8 +368,6 @@ def test_a_two_lsb_error_at_lock_settles_inside_the_window(monkeypatch):
         assert result.ripple_mv <= 20.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:test:boost_forty_lsb in signoff/pending: from 40 LSB above, ss_1p08V_125C, N = 16 "
-                                       "at no load settles 6.4 LSB above the lock code of a start from zero")
 def test_boost_converges_from_forty_lsb_above_lock():
     # DR13 at ss_1p08V_125C, N = 16 with no load, because at 5 mA the array sits at full scale there
     plant, ring_ns = corner_plant("ss_1p08V_125C", 16, load_ma=0.0)

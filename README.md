@@ -44,8 +44,9 @@ You also need `signoff`, the project's sign-off tool, on your PATH. It judges wh
 | `make characterise` | runs the long forms outside CI: the loop at transistor level and the loop bench on the schematic |
 | `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes the array's netlist and layout parameters, the bleeder's length and the replica's netlist |
 | `apadrop size SPEC --window` | also chooses the margin stages M, draws and extracts the replica, measures F_REG against VREG at every TRIM code and point of the spec file, refines each lock point to within 1 % of N x F_REF on the extracted replica and on its schematic, and writes the one TRIM table that serves both views and its report under runs/window/ (`--schematic` runs it on the schematic alone); it exits with 1 when a lock point misses the window |
-| `apadrop tables SPEC` | measures the loop model's plant tables through the ports of the extracted dldo_core (`--netlist PATH`, or `--extract` to run `make layout` and `signoff extract` first) and writes runs/model/tables/ |
+| `apadrop tables SPEC` | measures the loop model's plant tables through the ports of the extracted dldo_core (`--netlist PATH`, or `--extract` to run `make layout` and `signoff extract` first) and writes runs/model/tables/; `--schematic` measures the schematic of dldo_core and its cells and writes runs/model/tables_schematic/ |
 | `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables, and writes runs/model/report.md and the RTL's parameters in rtl/dldo_ctrl_loop.vh; it exits with 1 when a point misses |
+| `python3 benches/light_load.py` | runs the held runs from no load to 5 mA (below) on the committed tables of both views and writes runs/loop/light_load.md |
 
 The spec file (specs/sg13g2_dldo.toml) holds the kit, the VIN range, F_REF, the N values, the load, the array's sizing targets, the replica's points and the loop filter's settings. A missing file, an unknown key, a wrong type or a value out of range stops `apadrop` with a message that names the key, and nothing is written. The corners and the specification's limits are in signoff/apadrop.limits.toml and signoff/dldo_ctrl.limits.toml, which are locked copies and must not be edited.
 
@@ -174,13 +175,13 @@ The loop filter's settings come from the spec file's [loop] section:
 | Fraction bits | 10 (1 LSB = 1024 units) |
 | Integral step in lock | (acc >> 11) OR 1 units |
 | Kick in lock | (acc >> 9) OR 32 units, in velocity form (twice the kick with the integral step at each reversal) |
-| Burst pulse | (acc >> 6) OR 2 units under 64 LSB, 1 LSB above |
+| Burst pulse | (acc >> 7) OR 2 units under 128 LSB, 1 LSB from there on |
 | Mean at a reversal | full precision |
 | Drop window | 255 equal decisions |
 | LOCK | 8 sign changes within 256 cycles |
 | C_OUT | dldo_cout as drawn |
 
-The steps scale with the code, because VREG moves less per LSB the more devices are on.
+The steps scale with the code, because VREG moves less per LSB the more devices are on. The last burst pulses before LOCK are 1/128 of the code, so LOCK rises within a few per cent of the code where the loop settles. In lock the integral step moves the code by 1/2048 of itself a cycle, 12.5 % over the 255 decisions of the drop window, and a larger offset at LOCK would end in a run of equal decisions that drops LOCK and restarts the boost.
 
 ## Loop bench
 
@@ -195,7 +196,13 @@ The loop bench (benches/loop.py, apadrop/loopbench.py) is a command bench on the
 | settling_mv, settling_noload_mv | VREG peak to peak over all 384 cycles |
 | vreg_mean_v, vreg_mean_noload_v | mean VREG over the last 128 cycles |
 
+Each run also writes the tables it measured under plant/ in its folder, in the form of runs/model/tables/.
+
 The lower rail is code 0 with the dither unit low over the whole reference cycle, and the upper rail is code 1023. A run whose ports show no filter step in the locked window (no new switch code and no change in the dither's share of a cycle) is void, and the bench exits with an error. The bench reads the order of the library's ports from its port lists, because d_cosim lists each vector MSB first.
+
+### Held runs from no load to 5 mA
+
+tests/test_light_load.py runs the same deck and the loop model for 1000 reference cycles from enable at 0, 0.05, 0.1, 0.2, 0.5, 1, 2 and 5 mA, at every corner and N. Before extraction it takes the committed tables of the schematic (runs/model/tables_schematic/), and fails when they were measured on another schematic than the one in cells/. After sign-off it takes the tables that each loop bench run wrote under plant/. A case holds when LOCK rises within 50 us and stays high to the end, and VREG stays within 0.70 V to VIN - 0.10 V from that rise on, in the bench and in the model. `python3 benches/light_load.py` writes the same figures on the committed tables of both views to runs/loop/light_load.md.
 
 ## Loop controller
 
@@ -233,6 +240,7 @@ The loop model's controller (apadrop/controller.py) steps dldo_ctrl one referenc
 | Boost ring | runs/boost_osc.md |
 | Loop model, tables through dldo_core | runs/model/report.md |
 | Loop bench and the loop at transistor level | runs/loop/report.md |
+| Held runs from no load to 5 mA on both views | runs/loop/light_load.md |
 | Design review findings and what covers them | doc/design_review.rst |
 
 ## Folders
