@@ -60,8 +60,20 @@ def run_window(design, arguments, say=print):
     if not arguments.schematic:
         netlist = {ring.EXTRACTED: netlist, ring.SCHEMATIC: ring.netlist_text(plan, design, CELL_NETLIST)}
     command = f"apadrop size {design['path']} --window" + (" --schematic" if arguments.schematic else "")
-    choice, misses = window_report.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, f"{kind}, {commit_text()}",
-                                         command, say, workers=arguments.workers)
+    source, runs = f"{kind}, {commit_text()}", None
+    if arguments.grid:
+        path = Path(arguments.grid)
+        if not path.is_file():
+            raise ring.StudyError(f"{path} is missing")
+        text = path.read_text()
+        viewed = window_report.with_views(design, list(netlist)) if isinstance(netlist, dict) else design
+        runs = ring.GridRuns(ring.RingRuns(viewed, plan, netlist, Path(arguments.runs) / "window", say, arguments.workers),
+                             window_report.read_samples_csv(text), viewed)
+        command += f" --grid {arguments.grid}"
+        first = text.splitlines()[0].lstrip("# ") if text else ""
+        source += f"; grid samples from {arguments.grid} ({first})"
+    choice, misses = window_report.study(design, plan, netlist, Path(arguments.runs) / "window", arguments.out, source,
+                                         command, say, runs=runs, workers=arguments.workers)
     say(f"{len(misses)} misses; see runs/window/report.md")
     window.require_window(misses)
 
@@ -98,6 +110,8 @@ def main(argv=None):
     size.add_argument("--window", action="store_true", help="also choose M and the TRIM table by the regulation-window study")
     size.add_argument("--schematic", action="store_true", help="run the window study on the schematic alone, not on both views")
     size.add_argument("--workers", type=int, help="parallel ngspice runs of the window study (default: one per core)")
+    size.add_argument("--grid", help="with --window, take the grid runs from this samples.csv of an earlier study of the same replica "
+                                     "and run only the refinement")
     plant = commands.add_parser("tables", help="measure the loop model's plant tables through the ports of the extracted dldo_core")
     plant.add_argument("spec", help="spec file, e.g. specs/sg13g2_dldo.toml")
     plant.add_argument("--runs", default="build/tables", help="folder for the netlist copy and the ngspice run folders")
@@ -133,6 +147,8 @@ def main(argv=None):
             return 0
         if arguments.schematic and not arguments.window:
             raise ring.StudyError("--schematic needs --window")
+        if arguments.grid and not arguments.window:
+            raise ring.StudyError("--grid needs --window")
         if arguments.workers is not None and (arguments.workers < 1 or not arguments.window):
             raise ring.StudyError("--workers needs --window and a count of 1 or more")
         sizing.size(design, arguments.runs, arguments.out)

@@ -160,6 +160,44 @@ class RingRuns:
         return [found[run] for run in wanted]
 
 
+class GridRuns:
+    """Grid runs served from the samples of an earlier study of the same replica; every other run goes to runs.
+
+    spec holds the points by view, as the study judges them, so that each sample's point names its process,
+    temperature and view. Refinement runs always run.
+    """
+
+    GRID_STAGES = ("end", "mid")
+
+    def __init__(self, runs, samples, spec):
+        self.runs = runs
+        places = {point["name"]: (point["process"], point["temp"], view_of(point)) for point in spec["replica"]["point"]}
+        self.grid = {}
+        for sample in samples:
+            if sample.point not in places:
+                raise StudyError(f"grid sample of {sample.point!r}, which is no point of the study")
+            self.grid[(*places[sample.point], round(sample.vreg, 6), sample.code)] = sample
+        self.served = 0
+
+    def __call__(self, wanted, stage):
+        found, missing = {}, []
+        for run in wanted:
+            sample = self.grid.get((run.process, run.temp, run.view, round(run.vreg, 6), run.code)) if stage in self.GRID_STAGES else None
+            if sample is None:
+                missing.append(run)
+            else:
+                found[run] = dataclasses.replace(sample, point=corner_name(run.process, run.temp, run.view))
+                self.served += 1
+                if hasattr(self.runs, "periods"):
+                    self.runs.periods[run] = 1e3 / sample.freg_mhz
+        if missing:
+            found.update(zip(missing, self.runs(missing, stage)))
+        return [found[run] for run in wanted]
+
+    def __getattr__(self, name):
+        return getattr(self.runs, name)
+
+
 def run_batch(runs, wanted, stage):
     """Samples of wanted from runs; a sample that is missing, garbled or out of range fails the study."""
     samples = list(runs(wanted, stage))
