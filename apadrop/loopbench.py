@@ -138,6 +138,15 @@ def found_of(measured, corner, point):
 PLANT = "plant"
 
 
+def found_of_measured(found, point):
+    """One point's share of a corner's measured tables, as a loop bench run holds them."""
+    one = core.CoreTables(found.corner, found.vreg, found.columns, boost_ns=found.boost_ns, boost_ua=found.boost_ua)
+    one.steps[point] = found.steps[point]
+    if point in found.centres:
+        one.centres[point] = found.centres[point]
+    return one
+
+
 def write_plant(found, netlist, folder, command):
     """The tables that a run measured, in the form of runs/model/tables, with a boost table of the one corner."""
     folder = Path(folder)

@@ -3,10 +3,11 @@
 import math
 import os
 import shutil
+import subprocess
 
 import pytest
 
-from apadrop import core, loop, loopbench, spec, tables
+from apadrop import core, loop, loopbench, spec, tables, window_report
 from conftest import ROOT, SPEC
 
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C", "ff_1p32V_m40C")
@@ -91,6 +92,37 @@ def extracted_figures():
 @pytest.mark.parametrize("corner, n, load", cases("extracted"))
 def test_lock_holds_at_every_load_after_extraction(extracted_figures, corner, n, load):
     assert judge(extracted_figures, corner, n, load) == []
+
+
+# After extraction at the tt die's lowest VIN, where the window's upper edge is 0.98 V: the study's tt entry, tables measured here
+LOW_VIN = tables.Corner("tt_1p08V_27C", "tt", 27.0, 1.08)
+VINS[LOW_VIN.name] = LOW_VIN.vin
+
+
+@pytest.fixture(scope="module")
+def low_vin_figures():
+    need_tools()
+    done = subprocess.run(["signoff", "extract", "signoff/apadrop.toml", core.CELL], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"signoff extract failed: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+    codes = tables.trim_codes(ROOT / tables.WINDOW / "trim_table.toml")
+    locks = tables.lock_points(ROOT / tables.WINDOW / "report.md")
+    points = core.points_of({"reference": {"n": list(N)}}, [LOW_VIN], codes, locks)
+    samples = window_report.read_samples_csv((ROOT / tables.WINDOW / "samples.csv").read_text())
+    netlist = core.take_netlist(ROOT / core.NETLIST)
+    found = core.measure_corner(LOW_VIN, points, netlist, samples, OUT / "low_vin" / "tables", workers=os.cpu_count())
+    plants = {}
+    for point in points:
+        one = loopbench.found_of_measured(found, point)
+        folder = loopbench.write_plant(one, netlist, OUT / "low_vin" / f"plant_n{point.n}", "apadrop tables code inside tests/test_light_load.py")
+        plants[(LOW_VIN.name, point.n)] = (*loopbench.read_plant(folder, LOW_VIN, point), f"{folder.relative_to(ROOT)}")
+    return loopbench.held_runs(spec.load(SPEC), plants, {LOW_VIN.name: "typ"}, OUT / "low_vin", ROOT, workers=os.cpu_count())
+
+
+@pytest.mark.signoff
+@pytest.mark.parametrize("n, load", [pytest.param(n, load, id=f"n{n}-{load:g}mA") for n in N for load in LOADS])
+def test_lock_holds_at_tt_and_vin_1p08_after_extraction(low_vin_figures, n, load):
+    assert judge(low_vin_figures, LOW_VIN.name, n, load) == []
 
 
 # The judge of a held run

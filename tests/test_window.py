@@ -508,3 +508,40 @@ def test_among_codes_that_leave_a_point_outside_the_nearest_ranks_first(codes):
     table = {("ss_1p08V_125C", 16, code): window.judge(locks[code], 1.08, design["replica"]) for code in codes}
     print({code: table[("ss_1p08V_125C", 16, code)].problems for code in codes})
     assert window.ranking(table, design, codes)[("ss", 16)] == [0, 1]
+
+
+# Grid runs from an earlier study's samples
+def test_grid_runs_come_from_the_samples_and_the_refinement_runs(tmp_path):
+    design = study_spec([TYPICAL])
+    design["reference"]["n"] = [12]
+    plan = ring.load_plan(design, 3)
+    earlier = Replica()
+    samples = grid_samples(design, earlier, codes=[0, 1])
+    again = Replica()
+    runs = ring.GridRuns(again, samples, design)
+    choice, misses = window_report.study(design, plan, "", tmp_path / "runs", tmp_path, "test source", "test command", runs=runs, codes=[0, 1])
+    print(choice, runs.served, [name for name, _ in again.batches])
+    # Every grid run was served, only the refinement ran, and the choice is the full study's
+    assert runs.served == len(earlier.runs()) and again.runs("end") == [] and again.runs("mid") == [] and again.runs("fine")
+    full, _ = window_report.study(design, plan, "", tmp_path / "full", tmp_path / "full", "test source", "test command", runs=Replica(),
+                                  codes=[0, 1])
+    assert choice == full
+
+
+def test_a_grid_run_missing_from_the_samples_runs():
+    design = study_spec([TYPICAL])
+    samples = grid_samples(design, Replica(), codes=[0])
+    again = Replica()
+    runs = ring.GridRuns(again, samples, design)
+    wanted = [ring.Run("tt", 27.0, 0.72, 0), ring.Run("tt", 27.0, 0.72, 5)]
+    got = runs(wanted, "mid")
+    assert [sample.code for sample in got] == [0, 5] and again.runs("mid") == [wanted[1]] and runs.served == 1
+
+
+def test_a_grid_sample_of_an_unknown_point_fails():
+    design = study_spec([TYPICAL])
+    samples = grid_samples(design, Replica(), codes=[0])
+    samples[0] = ring.Sample("nokit_1p20V_27C", *[getattr(samples[0], name) for name in ("vreg", "code", "freg_mhz", "margin_pct",
+                                                                                             "read_pct", "stage_pct")])
+    with pytest.raises(ring.StudyError, match="no point of the study"):
+        ring.GridRuns(Replica(), samples, design)
