@@ -1,62 +1,64 @@
 # Loop bench
 
-The loop bench runs the controller RTL through d_cosim on tables that each run measures through the ports of the extracted dldo_core, once for each corner and N, at 5 mA and at no load. The README's Loop bench section describes the bench and its figures. The figures below come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit ed31ea8 (spec/values.csv and each run's command.log), unless a section names another run.
+The loop bench runs the controller RTL through d_cosim on tables that each run measures through the ports of the extracted dldo_core, once for each corner and N, at 5 mA and at no load. The README's Loop bench section describes the bench and its figures. The figures below come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit 99980aa (spec/values.csv and each run's command.log), unless a section names another run.
 
 ## Rows after extraction
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 8 | 8.40 | 0.889 | 0.302 | 6.8 | 9.3 | 0.8947 |
-| tt_1p20V_27C | 12 | 9.80 | 0.985 | 0.212 | 2.2 | 2.5 | 0.9866 |
-| tt_1p20V_27C | 16 | 8.30 | 0.972 | 0.215 | 12.7 | 12.7 | 0.9788 |
-| ss_1p08V_125C | 8 | 11.20 | 0.879 | 0.198 | 2.2 | 3.1 | 0.8811 |
-| ss_1p08V_125C | 12 | 14.80 | 0.946 | 0.133 | 1.0 | 1.7 | 0.9467 |
+| tt_1p20V_27C | 8 | 10.10 | 0.889 | 0.302 | 6.8 | 9.5 | 0.8947 |
+| tt_1p20V_27C | 12 | 11.90 | 0.976 | 0.211 | 11.6 | 12.7 | 0.9820 |
+| tt_1p20V_27C | 16 | 11.90 | 0.982 | 0.215 | 2.6 | 3.5 | 0.9838 |
+| ss_1p08V_125C | 8 | 13.80 | 0.879 | 0.198 | 2.2 | 3.7 | 0.8811 |
+| ss_1p08V_125C | 12 | 16.40 | 0.946 | 0.133 | 1.3 | 1.3 | 0.9466 |
 | ss_1p08V_125C | 16 | 1000 | - | - | - | - | - |
-| ff_1p32V_m40C | 8 | 7.30 | 0.835 | 0.458 | 12.5 | 27.1 | 0.8544 |
-| ff_1p32V_m40C | 12 | 7.50 | 0.885 | 0.414 | 6.9 | 21.2 | 0.9032 |
-| ff_1p32V_m40C | 16 | 7.00 | 0.904 | 0.392 | 7.2 | 23.8 | 0.9225 |
+| ff_1p32V_m40C | 8 | 9.60 | 0.835 | 0.459 | 12.6 | 25.3 | 0.8544 |
+| ff_1p32V_m40C | 12 | 10.20 | 0.892 | 0.414 | 6.9 | 13.7 | 0.9032 |
+| ff_1p32V_m40C | 16 | 8.80 | 0.914 | 0.393 | 7.3 | 13.6 | 0.9225 |
 
 At no load:
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 8 | 20.60 | 0.870 | 0.298 | 7.5 | 32.5 | 0.8947 |
-| tt_1p20V_27C | 12 | 19.00 | 0.963 | 0.206 | 4.7 | 31.4 | 0.9865 |
-| tt_1p20V_27C | 16 | 16.00 | 0.973 | 0.212 | 3.9 | 15.2 | 0.9838 |
-| ss_1p08V_125C | 8 | 19.80 | 0.862 | 0.193 | 3.5 | 24.6 | 0.8811 |
-| ss_1p08V_125C | 12 | 17.80 | 0.937 | 0.130 | 1.9 | 13.2 | 0.9467 |
-| ss_1p08V_125C | 16 | 9.20 | 1.059 | 0.019 | 1.3 | 2.0 | 1.0595 |
-| ff_1p32V_m40C | 8 | 20.50 | 0.823 | 0.456 | 15.2 | 41.1 | 0.8545 |
-| ff_1p32V_m40C | 12 | 15.70 | 0.866 | 0.408 | 10.8 | 46.6 | 0.9032 |
-| ff_1p32V_m40C | 16 | 15.70 | 0.895 | 0.391 | 8.7 | 33.5 | 0.9225 |
+| tt_1p20V_27C | 8 | 21.70 | 0.878 | 0.299 | 7.6 | 23.2 | 0.8947 |
+| tt_1p20V_27C | 12 | 16.60 | 0.977 | 0.210 | 3.8 | 12.8 | 0.9867 |
+| tt_1p20V_27C | 16 | 16.00 | 0.974 | 0.213 | 4.0 | 13.5 | 0.9838 |
+| ss_1p08V_125C | 8 | 22.10 | 0.871 | 0.195 | 3.4 | 14.0 | 0.8811 |
+| ss_1p08V_125C | 12 | 21.90 | 0.941 | 0.131 | 1.8 | 8.1 | 0.9467 |
+| ss_1p08V_125C | 16 | 26.60 | 1.059 | 0.019 | 1.3 | 1.7 | 1.0599 |
+| ff_1p32V_m40C | 8 | 21.20 | 0.826 | 0.456 | 15.2 | 37.7 | 0.8544 |
+| ff_1p32V_m40C | 12 | 17.80 | 0.884 | 0.410 | 10.7 | 26.0 | 0.9031 |
+| ff_1p32V_m40C | 16 | 18.00 | 0.906 | 0.393 | 8.8 | 21.9 | 0.9224 |
 
-Every row holds at every point but ss_1p08V_125C, N = 16. There, at 5 mA, the code sits at a rail for 64 cycles from cycle 91, so lock_us reads 1000 and the other three rows have no locked window to be taken over. At no load that point locks at a mean VREG of 1.0595 V, 19 mV under VIN. Both come from the replica: at TRIM 0 it locks at 1.0405 V in the window study and about 20 mV higher through dldo_core, where it drives the level shifter (plan:window:ss_1p08V_125C:n16, plan:window:shifter_load). signoff/pending lists the four binding rows and headroom_noload for that point.
+Every row holds at every point but ss_1p08V_125C, N = 16. There, at 5 mA, the code sits at a rail for 64 cycles from cycle 115, so lock_us reads 1000 and the other three rows have no locked window to be taken over. At no load that point locks at a mean VREG of 1.0599 V, 19 mV under VIN. Both come from the replica: at TRIM 0 it locks at 1.0405 V in the window study and about 20 mV higher through dldo_core, where it drives the level shifter (plan:window:ss_1p08V_125C:n16, plan:window:shifter_load). signoff/pending lists the four binding rows and headroom_noload for that point.
+
+runs/loop/light_load.md holds the same bench and the loop model for 1000 cycles from no load to 5 mA on the committed tables of both views. On the extracted tables every case holds LOCK from its first rise and stays inside the window, but the eight loads of ss_1p08V_125C, N = 16. tests/test_light_load.py holds the same cases on the tables that each CI run's loop bench writes.
 
 ## Agreement with the loop model
 
-At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 9.80 us at a mean VREG of 0.9866 V. `apadrop model specs/sg13g2_dldo.toml` gives 10.0 us and 0.9866 V on the committed tables (runs/model/report.md), 2 % and under 1 mV apart. tests/test_loopbench.py holds them within 15 % and 10 mV after each sign-off run. Both miss ss_1p08V_125C, N = 16 at 5 mA. At no load they disagree at four points: the model loses LOCK 257 to 267 cycles after it rises at ff_1p32V_m40C, N = 8, 12 and 16 and at tt_1p20V_27C, N = 12, where the bench holds it (plan:model:noload_drop).
+At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 11.90 us at a mean VREG of 0.9820 V. `apadrop model specs/sg13g2_dldo.toml` gives 12.7 us and 0.9866 V on the committed tables (runs/model/report.md, commit ad866ff), 7 % and 4.6 mV apart. The bench ripples 11.6 mV there and the model 2.3 mV, so the bench's limit cycle sits lower; this was not looked into further. tests/test_loopbench.py holds the bench and the model within 15 % and 10 mV after each sign-off run. Both miss ss_1p08V_125C, N = 16 at 5 mA.
 
 ## Rows before extraction
 
-`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit ed31ea8, with `--out build/schematic_sweep -j 2`. Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock wherever N x F_REF lay outside its steps, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
+`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit 99980aa, with `--out build/schematic_sweep -j 8`. Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 8 | 7.70 | 0.763 | 0.408 | 8.7 | 28.2 | 0.7837 | 22.50 | 0.736 | 0.410 | 9.7 | 54.3 | 0.7836 |
-| tt_1p20V_27C | 12 | 7.00 | 0.841 | 0.350 | 4.1 | 9.4 | 0.8480 | 20.90 | 0.802 | 0.339 | 6.7 | 59.1 | 0.8480 |
-| tt_1p20V_27C | 16 | 7.00 | 0.835 | 0.353 | 5.5 | 12.4 | 0.8432 | 19.00 | 0.807 | 0.348 | 6.7 | 45.3 | 0.8431 |
-| ss_1p08V_125C | 8 | 9.20 | 0.757 | 0.312 | 4.9 | 11.1 | 0.7646 | 23.40 | 0.723 | 0.303 | 5.7 | 54.0 | 0.7645 |
-| ss_1p08V_125C | 12 | 9.20 | 0.800 | 0.274 | 3.5 | 5.6 | 0.8037 | 20.60 | 0.769 | 0.269 | 4.3 | 41.8 | 0.8037 |
-| ss_1p08V_125C | 16 | 10.70 | 0.882 | 0.195 | 2.0 | 3.3 | 0.8839 | 18.30 | 0.864 | 0.192 | 2.7 | 24.2 | 0.8839 |
-| ff_1p32V_m40C | 8 | 8.30 | 0.706 | 0.549 | 13.9 | 65.5 | 0.7631 | 21.00 | 0.744 | 0.539 | 18.0 | 36.7 | 0.7630 |
-| ff_1p32V_m40C | 12 | 7.60 | 0.749 | 0.528 | 9.9 | 42.8 | 0.7855 | 18.30 | 0.749 | 0.518 | 14.3 | 53.1 | 0.7856 |
-| ff_1p32V_m40C | 16 | 7.00 | 0.770 | 0.516 | 11.0 | 33.8 | 0.7968 | 18.40 | 0.768 | 0.516 | 12.0 | 36.6 | 0.7967 |
+| tt_1p20V_27C | 8 | 10.70 | 0.772 | 0.411 | 8.3 | 17.1 | 0.7837 | 22.80 | 0.760 | 0.409 | 9.6 | 31.7 | 0.7837 |
+| tt_1p20V_27C | 12 | 10.80 | 0.836 | 0.349 | 4.1 | 14.6 | 0.8480 | 23.00 | 0.824 | 0.342 | 6.9 | 33.6 | 0.8480 |
+| tt_1p20V_27C | 16 | 10.00 | 0.835 | 0.353 | 5.9 | 11.6 | 0.8432 | 20.80 | 0.834 | 0.351 | 7.0 | 15.4 | 0.8432 |
+| ss_1p08V_125C | 8 | 11.70 | 0.758 | 0.313 | 4.5 | 8.7 | 0.7646 | 25.20 | 0.743 | 0.308 | 5.6 | 29.6 | 0.7647 |
+| ss_1p08V_125C | 12 | 12.10 | 0.800 | 0.274 | 3.4 | 5.3 | 0.8037 | 23.80 | 0.789 | 0.272 | 4.0 | 19.9 | 0.8037 |
+| ss_1p08V_125C | 16 | 13.70 | 0.882 | 0.195 | 2.0 | 3.4 | 0.8839 | 21.30 | 0.872 | 0.193 | 2.7 | 15.2 | 0.8839 |
+| ff_1p32V_m40C | 8 | 9.90 | 0.736 | 0.549 | 13.9 | 35.7 | 0.7631 | 23.60 | 0.728 | 0.543 | 18.4 | 49.0 | 0.7633 |
+| ff_1p32V_m40C | 12 | 9.30 | 0.762 | 0.525 | 9.9 | 32.2 | 0.7855 | 23.00 | 0.760 | 0.524 | 14.4 | 35.3 | 0.7855 |
+| ff_1p32V_m40C | 16 | 9.90 | 0.768 | 0.515 | 10.9 | 36.9 | 0.7967 | 17.70 | 0.789 | 0.517 | 11.6 | 14.5 | 0.7968 |
 
-Every row holds before extraction at every point, ss_1p08V_125C, N = 16 included. The least margin is at ff_1p32V_m40C, N = 8 and 5 mA, where the loop settles 57 mV under its mean after LOCK and the lowest VREG is 0.706 V against 0.70 V. tests/test_loop_schematic.py runs ff_1p32V_m40C and ss_1p08V_125C for N = 8 and 12 in every CI run, and `make characterise` runs all nine.
+Every row holds before extraction at every point, ss_1p08V_125C, N = 16 included. The least margin is at ff_1p32V_m40C, N = 8, where the lowest VREG after LOCK is 0.736 V at 5 mA and 0.728 V at no load against 0.70 V. tests/test_loop_schematic.py runs ff_1p32V_m40C and ss_1p08V_125C for N = 8 and 12 in every CI run, `make characterise` runs all nine, and tests/test_light_load.py runs every corner and N from no load to 5 mA on the committed schematic tables.
 
 ## Cost
 
-`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. On the present replica, whose period stages are loaded, they took 168.3 to 203.2 core-seconds each in the clean-clone CI run of commit 84c54d2, and one staircase 97.7 to 119.7 (48.8 above), so a run now costs 194 to 234 core-seconds and the nine runs 32.3 core-minutes against the plan's 15 (plan:budget:loop). The CI run of commit ed31ea8, which shared the machine's cores with the window study, gave the same total. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
+`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. On the present replica, whose period stages are loaded, they took 168.3 to 203.2 core-seconds each in the clean-clone CI run of commit 84c54d2, and one staircase 97.7 to 119.7 (48.8 above), so a run now costs 194 to 234 core-seconds and the nine runs 32.3 core-minutes against the plan's 15 (plan:budget:loop). The CI run of commit ed31ea8, which shared the machine's cores with the window study, gave the same total. In the clean-clone CI run of commit 99980aa, on the same replica, the nine runs took 115.4 to 133.0 core-seconds each by their own CPU lines, 18.3 core-minutes in all, with tables of 96.1 to 114.9 core-seconds and one staircase 55.3 to 66.9; why that run took so much less processor time than the run of commit 84c54d2 was not looked into. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
 
 ## Transistor level
 
