@@ -62,6 +62,9 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
     groups = corners(settings["point"])
     spent = f"The study took {effort['seconds']:.0f} s of wall time and {effort['grid'] + effort['refinement']} replica runs, " \
             f"{effort['grid']} on the grid and {effort['refinement']} in the refinement"
+    if effort.get("served"):
+        spent = f"The study took {effort['seconds']:.0f} s of wall time. It took {effort['served']} grid samples from the earlier study named above, " \
+                f"for {effort['grid']} grid points, and ran {effort['refinement']} replica runs in the refinement"
     if effort.get("launched") is not None:
         spent += f" ({effort['launched']} ngspice runs including repeats with a longer stop time, and {effort['reused']} decks taken from earlier identical runs)"
     lines = [
@@ -190,7 +193,8 @@ def study(spec, plan, netlist, root, out, source, command, say=print, runs=None,
     # Write the results
     where = {point["name"]: (point["process"], point["temp"]) for point in spec["replica"]["point"]}
     effort = dict(seconds=time.monotonic() - started, grid=len({(where[sample.point], sample.vreg, sample.code) for sample in samples}),
-                  refinement=refinement.runs(), launched=getattr(runs, "launched", None), reused=getattr(runs, "reused", None))
+                  refinement=refinement.runs(), launched=getattr(runs, "launched", None), reused=getattr(runs, "reused", None),
+                  served=getattr(runs, "served", None))
     (folder / "refinement.csv").write_text(refinement_csv(refinement.searches, header))
     (folder / "trim_table.toml").write_text(trim_table_text(spec, plan.margin_stages, refinement.choice, source))
     (folder / "report.md").write_text(report_text(spec, plan, samples, table, refinement, source, command, effort))
