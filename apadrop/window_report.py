@@ -63,8 +63,8 @@ def report_text(spec, plan, samples, table, refinement, source, command, effort)
     spent = f"The study took {effort['seconds']:.0f} s of wall time and {effort['grid'] + effort['refinement']} replica runs, " \
             f"{effort['grid']} on the grid and {effort['refinement']} in the refinement"
     if effort.get("served"):
-        spent = f"The study took {effort['seconds']:.0f} s of wall time. It took {effort['served']} grid samples from the earlier study named above, " \
-                f"for {effort['grid']} grid points, and ran {effort['refinement']} replica runs in the refinement"
+        spent = f"The study took {effort['seconds']:.0f} s of wall time. It took its {effort['served']} grid runs from the samples of the earlier " \
+                f"study named above and ran {effort['refinement']} replica runs in the refinement"
     if effort.get("launched") is not None:
         spent += f" ({effort['launched']} ngspice runs including repeats with a longer stop time, and {effort['reused']} decks taken from earlier identical runs)"
     lines = [

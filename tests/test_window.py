@@ -527,7 +527,7 @@ def test_grid_runs_come_from_the_samples_and_the_refinement_runs(tmp_path):
                                   codes=[0, 1])
     assert choice == full
     report = (tmp_path / "runs" / "window" / "report.md").read_text()
-    assert f"It took {runs.served} grid samples from the earlier study named above" in report
+    assert f"It took its {runs.served} grid runs from the samples of the earlier study named above" in report
 
 
 def test_a_grid_run_missing_from_the_samples_runs():
