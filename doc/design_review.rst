@@ -159,3 +159,8 @@ A pending entry is a row of signoff/pending, which CI prints.
      - blocking
      - Last burst pulses of 1/128 of the code.
      - tests/test_light_load.py
+   * - DR30
+     - The TRIM table was judged for tt at VIN 1.20 V only, so the tt die at 1.08 V came within 0.10 V of VIN at N = 12 and 16.
+     - blocking
+     - Study point tt_1p08V_27C; tt takes TRIM 2 and 0.
+     - tests/test_light_load.py

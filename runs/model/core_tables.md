@@ -2,13 +2,13 @@
 
 `apadrop model` copies this section from runs/model/core_tables.md, a file that no command generates. Its figures come from `apadrop tables specs/sg13g2_dldo.toml --workers 8` on the extracted dldo_core (the tables' first lines name the commit and the netlist) and from the tables of commit c0788ac, which were measured on the four extracted cells one by one. The model runs above use the dldo_core tables.
 
-The replica drives the level shifter's input inside dldo_core, while the window study ran it with nothing on FREG. At the study's lock VREG it runs 1.9 to 4.4 % under N x F_REF through dldo_core, so every lock point lies 6 to 20 mV higher than the study found (lock VREG below by interpolation in ln F between the staircase's steps, tables of commit 87d0a91). A separate run of the extracted replica driving the extracted shifter at tt_1p20V_27C, N = 12, 0.978 V gave 117.27 MHz, against 117.32 MHz through dldo_core (tests/test_core_tables.py, clean-clone CI run of commit ed31ea8). signoff/pending lists the shift as plan:window:shifter_load.
+The replica drives the level shifter's input inside dldo_core, while the window study ran it with nothing on FREG. At the study's lock VREG it runs 1.9 to 4.4 % under N x F_REF through dldo_core, so every lock point lies 6 to 20 mV higher than the study found (lock VREG below by interpolation in ln F between the staircase's steps, tables of commit 1d1fcd7, whose ss and ff rows are those of the tables of commit 87d0a91). A separate run of the extracted replica driving the extracted shifter at tt_1p20V_27C, N = 12, 0.978 V and TRIM 4, the entry before commit 1d1fcd7, gave 117.27 MHz, against 117.32 MHz through dldo_core (tests/test_core_tables.py, clean-clone CI run of commit ed31ea8). signoff/pending lists the shift as plan:window:shifter_load.
 
 | Corner | N | TRIM | Study's lock (V) | F_REG there through dldo_core (MHz) | Lock through dldo_core (V) |
 |---|---|---|---|---|---|
 | tt_1p20V_27C | 8 | 6 | 0.8861 | 77.78 | 0.8950 |
-| tt_1p20V_27C | 12 | 4 | 0.9780 | 117.32 | 0.9869 |
-| tt_1p20V_27C | 16 | 1 | 0.9703 | 154.24 | 0.9841 |
+| tt_1p20V_27C | 12 | 2 | 0.9117 | 116.11 | 0.9224 |
+| tt_1p20V_27C | 16 | 0 | 0.9411 | 153.98 | 0.9543 |
 | ss_1p08V_125C | 8 | 2 | 0.8731 | 77.86 | 0.8814 |
 | ss_1p08V_125C | 12 | 0 | 0.9331 | 115.34 | 0.9470 |
 | ss_1p08V_125C | 16 | 0 | 1.0405 | 152.93 | 1.0609 |
