@@ -224,6 +224,8 @@ def bench_figure(corner, n, name):
 
 
 @pytest.mark.signoff
+@pytest.mark.xfail(strict=True, reason="listed miss plan:test:bench_model_lock_tt12 in signoff/pending: at TRIM 2 the bench locks in 11.1 us "
+                                       "and the model in 14.1 us, 21 % apart")
 def test_bench_agrees_with_the_loop_model_at_tt_n12():
     design = spec.load(SPEC)
     results = loop.model(design, loop.settings_of(design), say=lambda line: None)

@@ -43,7 +43,7 @@ You also need `signoff`, the project's sign-off tool, on your PATH. It judges wh
 | `make ctrl-trial-synth` | maps the controller RTL onto the typical sg13g2_stdcell library with Yosys and prints the cell count |
 | `make characterise` | runs the long forms outside CI: the loop at transistor level and the loop bench on the schematic |
 | `apadrop size SPEC` | sweeps sg13_lv_pmos over cornerMOSlv (tt, ss, ff) at -40, 27 and 125 C, chooses the unit width and writes the array's netlist and layout parameters, the bleeder's length and the replica's netlist |
-| `apadrop size SPEC --window` | also chooses the margin stages M, draws and extracts the replica, measures F_REG against VREG at every TRIM code and point of the spec file, refines each lock point to within 1 % of N x F_REF on the extracted replica and on its schematic, and writes the one TRIM table that serves both views and its report under runs/window/ (`--schematic` runs it on the schematic alone); it exits with 1 when a lock point misses the window |
+| `apadrop size SPEC --window` | also chooses the margin stages M, draws and extracts the replica, measures F_REG against VREG at every TRIM code and point of the spec file, refines each lock point to within 1 % of N x F_REF on the extracted replica and on its schematic, and writes the one TRIM table that serves both views and its report under runs/window/ (`--schematic` runs it on the schematic alone, `--grid PATH` takes the grid runs from the samples.csv of an earlier study of the same replica and runs only the refinement); it exits with 1 when a lock point misses the window |
 | `apadrop tables SPEC` | measures the loop model's plant tables through the ports of the extracted dldo_core (`--netlist PATH`, or `--extract` to run `make layout` and `signoff extract` first) and writes runs/model/tables/; `--schematic` measures the schematic of dldo_core and its cells and writes runs/model/tables_schematic/ |
 | `apadrop model SPEC` | steps the loop one reference cycle at a time at every corner, N and load on those tables, and writes runs/model/report.md and the RTL's parameters in rtl/dldo_ctrl_loop.vh; it exits with 1 when a point misses |
 | `python3 benches/light_load.py` | runs the held runs from no load to 5 mA (below) on the committed tables of both views and writes runs/loop/light_load.md |
@@ -202,7 +202,7 @@ The lower rail is code 0 with the dither unit low over the whole reference cycle
 
 ### Held runs from no load to 5 mA
 
-tests/test_light_load.py runs the same deck and the loop model for 1000 reference cycles from enable at 0, 0.05, 0.1, 0.2, 0.5, 1, 2 and 5 mA, at every corner and N. Before extraction it takes the committed tables of the schematic (runs/model/tables_schematic/), and fails when they were measured on another schematic than the one in cells/. After sign-off it takes the tables that each loop bench run wrote under plant/. A case holds when LOCK rises within 50 us and stays high to the end, and VREG stays within 0.70 V to VIN - 0.10 V from that rise on, in the bench and in the model. `python3 benches/light_load.py` writes the same figures on the committed tables of both views to runs/loop/light_load.md.
+tests/test_light_load.py runs the same deck and the loop model for 1000 reference cycles from enable at 0, 0.05, 0.1, 0.2, 0.5, 1, 2 and 5 mA, at every corner and N. Before extraction it takes the committed tables of the schematic (runs/model/tables_schematic/), and fails when they were measured on another schematic than the one in cells/. After sign-off it takes the tables that each loop bench run wrote under plant/, and it measures the tables of the tt die at 27 C and VIN = 1.08 V on the extracted dldo_core, where the window's upper edge is 0.98 V, and runs the same cases there. A case holds when LOCK rises within 50 us and stays high to the end, and VREG stays within 0.70 V to VIN - 0.10 V from that rise on, in the bench and in the model. `python3 benches/light_load.py` writes the same figures on the committed tables of both views to runs/loop/light_load.md.
 
 ## Loop controller
 

@@ -1,14 +1,14 @@
 # Loop bench
 
-The loop bench runs the controller RTL through d_cosim on tables that each run measures through the ports of the extracted dldo_core, once for each corner and N, at 5 mA and at no load. The README's Loop bench section describes the bench and its figures. The figures below come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit 99980aa (spec/values.csv and each run's command.log), unless a section names another run.
+The loop bench runs the controller RTL through d_cosim on tables that each run measures through the ports of the extracted dldo_core, once for each corner and N, at 5 mA and at no load. The README's Loop bench section describes the bench and its figures. The figures below come from `signoff run signoff/apadrop.toml` in the clean-clone CI run of commit 497d493 (spec/values.csv and each run's command.log), unless a section names another run. The TRIM entries of that commit take tt to TRIM 2 for N = 12 and TRIM 0 for N = 16; the other points' figures are those of the CI run of commit 99980aa again, on the same TRIM and the same controller.
 
 ## Rows after extraction
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|
 | tt_1p20V_27C | 8 | 10.10 | 0.889 | 0.302 | 6.8 | 9.5 | 0.8947 |
-| tt_1p20V_27C | 12 | 11.90 | 0.976 | 0.211 | 11.6 | 12.7 | 0.9820 |
-| tt_1p20V_27C | 16 | 11.90 | 0.982 | 0.215 | 2.6 | 3.5 | 0.9838 |
+| tt_1p20V_27C | 12 | 11.10 | 0.917 | 0.275 | 3.8 | 7.9 | 0.9221 |
+| tt_1p20V_27C | 16 | 10.90 | 0.943 | 0.237 | 14.3 | 20.6 | 0.9573 |
 | ss_1p08V_125C | 8 | 13.80 | 0.879 | 0.198 | 2.2 | 3.7 | 0.8811 |
 | ss_1p08V_125C | 12 | 16.40 | 0.946 | 0.133 | 1.3 | 1.3 | 0.9466 |
 | ss_1p08V_125C | 16 | 1000 | - | - | - | - | - |
@@ -21,8 +21,8 @@ At no load:
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|
 | tt_1p20V_27C | 8 | 21.70 | 0.878 | 0.299 | 7.6 | 23.2 | 0.8947 |
-| tt_1p20V_27C | 12 | 16.60 | 0.977 | 0.210 | 3.8 | 12.8 | 0.9867 |
-| tt_1p20V_27C | 16 | 16.00 | 0.974 | 0.213 | 4.0 | 13.5 | 0.9838 |
+| tt_1p20V_27C | 12 | 20.50 | 0.909 | 0.273 | 5.2 | 17.6 | 0.9222 |
+| tt_1p20V_27C | 16 | 18.40 | 0.944 | 0.243 | 3.9 | 13.2 | 0.9539 |
 | ss_1p08V_125C | 8 | 22.10 | 0.871 | 0.195 | 3.4 | 14.0 | 0.8811 |
 | ss_1p08V_125C | 12 | 21.90 | 0.941 | 0.131 | 1.8 | 8.1 | 0.9467 |
 | ss_1p08V_125C | 16 | 26.60 | 1.059 | 0.019 | 1.3 | 1.7 | 1.0599 |
@@ -36,17 +36,17 @@ runs/loop/light_load.md holds the same bench and the loop model for 1000 cycles 
 
 ## Agreement with the loop model
 
-At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 11.90 us at a mean VREG of 0.9820 V. `apadrop model specs/sg13g2_dldo.toml` gives 12.7 us and 0.9866 V on the committed tables (runs/model/report.md, commit ad866ff), 7 % and 4.6 mV apart. The bench ripples 11.6 mV there and the model 2.3 mV, so the bench's limit cycle sits lower; this was not looked into further. tests/test_loopbench.py holds the bench and the model within 15 % and 10 mV after each sign-off run. Both miss ss_1p08V_125C, N = 16 at 5 mA.
+At tt_1p20V_27C, N = 12 and 5 mA the bench locks in 11.10 us at a mean VREG of 0.9221 V. `apadrop model specs/sg13g2_dldo.toml` gives 14.1 us and 0.9221 V on the committed tables (runs/model/report.md, commit 98b8631): the same VREG, but a lock time 21 % longer. The two differ in the acquisition, where VREG passes outside the staircase's steps: the model holds F_REG at zero under the lowest step and flat over the highest, while the bench goes on in ln f. tests/test_loopbench.py, which holds the two within 15 % and 10 mV after each sign-off run, lists the lock time there as a miss (plan:test:bench_model_lock_tt12). Both miss ss_1p08V_125C, N = 16 at 5 mA.
 
 ## Rows before extraction
 
-`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit 99980aa, with `--out build/schematic_sweep -j 8`. Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
+`signoff sim signoff/apadrop.toml loop --schematic` ran the same bench on the schematic of dldo_core at commit 99980aa, with `--out build/schematic_sweep -j 8`, and again at tt_1p20V_27C at commit 497d493, with its new TRIM entries (`--corner tt_1p20V_27C --out build/schematic_sweep -j 3`); the tt rows come from that run. Each run's staircase started around the extracted lock of the window study and was run again around the schematic's own lock, so every figure below rests on measured steps around the lock. The first six columns are at 5 mA, the last six at no load.
 
 | Corner | N | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) | Lock (us) | Lowest VREG (V) | Headroom (V) | Ripple (mV) | Settling (mV) | Mean VREG (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_1p20V_27C | 8 | 10.70 | 0.772 | 0.411 | 8.3 | 17.1 | 0.7837 | 22.80 | 0.760 | 0.409 | 9.6 | 31.7 | 0.7837 |
-| tt_1p20V_27C | 12 | 10.80 | 0.836 | 0.349 | 4.1 | 14.6 | 0.8480 | 23.00 | 0.824 | 0.342 | 6.9 | 33.6 | 0.8480 |
-| tt_1p20V_27C | 16 | 10.00 | 0.835 | 0.353 | 5.9 | 11.6 | 0.8432 | 20.80 | 0.834 | 0.351 | 7.0 | 15.4 | 0.8432 |
+| tt_1p20V_27C | 12 | 9.60 | 0.793 | 0.398 | 7.4 | 9.2 | 0.7994 | 23.20 | 0.776 | 0.394 | 7.2 | 29.9 | 0.7994 |
+| tt_1p20V_27C | 16 | 10.40 | 0.805 | 0.382 | 5.3 | 12.3 | 0.8143 | 21.50 | 0.800 | 0.379 | 5.9 | 20.7 | 0.8144 |
 | ss_1p08V_125C | 8 | 11.70 | 0.758 | 0.313 | 4.5 | 8.7 | 0.7646 | 25.20 | 0.743 | 0.308 | 5.6 | 29.6 | 0.7647 |
 | ss_1p08V_125C | 12 | 12.10 | 0.800 | 0.274 | 3.4 | 5.3 | 0.8037 | 23.80 | 0.789 | 0.272 | 4.0 | 19.9 | 0.8037 |
 | ss_1p08V_125C | 16 | 13.70 | 0.882 | 0.195 | 2.0 | 3.4 | 0.8839 | 21.30 | 0.872 | 0.193 | 2.7 | 15.2 | 0.8839 |
@@ -58,7 +58,7 @@ Every row holds before extraction at every point, ss_1p08V_125C, N = 16 included
 
 ## Cost
 
-`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. On the present replica, whose period stages are loaded, they took 168.3 to 203.2 core-seconds each in the clean-clone CI run of commit 84c54d2, and one staircase 97.7 to 119.7 (48.8 above), so a run now costs 194 to 234 core-seconds and the nine runs 32.3 core-minutes against the plan's 15 (plan:budget:loop). The CI run of commit ed31ea8, which shared the machine's cores with the window study, gave the same total. In the clean-clone CI run of commit 99980aa, on the same replica, the nine runs took 115.4 to 133.0 core-seconds each by their own CPU lines, 18.3 core-minutes in all, with tables of 96.1 to 114.9 core-seconds and one staircase 55.3 to 66.9; why that run took so much less processor time than the run of commit 84c54d2 was not looked into. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
+`signoff sim signoff/apadrop.toml loop --corner ss_1p08V_125C --at n=16` took 1 min 50 s of wall time and 1 min 47 s of user time on one core, on an earlier state of the bench before d_cosim's output delay was set: 91.8 core-seconds for the tables (staircase 48.8, boost run 27.6, DC sweeps 15.3), about 10 s to build the library, and 1.4 and 2.3 core-seconds for the two transients. That is about 1.8 core-minutes a run against the plan's 3. In the clean-clone CI run of commit 8493f2e the nine runs' tables took 84.7 to 100.5 core-seconds each. On the present replica, whose period stages are loaded, they took 168.3 to 203.2 core-seconds each in the clean-clone CI run of commit 84c54d2, and one staircase 97.7 to 119.7 (48.8 above), so a run now costs 194 to 234 core-seconds and the nine runs 32.3 core-minutes against the plan's 15 (plan:budget:loop). The CI run of commit ed31ea8, which shared the machine's cores with the window study, gave the same total. In the clean-clone CI run of commit 99980aa, on the same replica, the nine runs took 115.4 to 133.0 core-seconds each by their own CPU lines, 18.3 core-minutes in all, with tables of 96.1 to 114.9 core-seconds and one staircase 55.3 to 66.9, and in that of commit 497d493 they took 83.0 to 104.5 core-seconds, 13.76 core-minutes in all. Why these runs took so much less processor time than the run of commit 84c54d2 was not looked into. The tables are most of a run's cost, and the boost run, at a 20 ps step over the ring's slowest allowed period, is a third of the tables.
 
 ## Transistor level
 
