@@ -207,6 +207,21 @@ class Dither:
         self.pattern.append("1" if self.swd else "0")
 
 
+def step(ctrl, plant, vreg, phase, where):
+    """One reference cycle of the controller and the plant; returns the cycle's VREG samples and the replica's phase."""
+    before = ctrl.code
+    ctrl.edge()
+    # the reference step lands on the fref fall, a burst within the first pulses
+    split = SUBSTEPS // 2 if ctrl.steps and ctrl.ref_on else 0
+    dither = Dither(ctrl)
+    # pulses cut past the next fref edge land in the next cycle, so this one runs at code_mid
+    samples, phase, edges, early = plant.cycle(vreg, phase, (before, ctrl.code_mid), split, dither, ctrl.fraction_bits)
+    _, pattern = ctrl.fdiv(edges, early)
+    if pattern != "".join(dither.pattern):
+        raise ModelError(f"{where}: the plant's dither {''.join(dither.pattern)} differs from the controller's {pattern}")
+    return samples, phase
+
+
 def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, start=None, trace=None):
     """Step one point from enable until LOCK has held for LOCKED_CYCLES, or the run rules end it.
 
@@ -220,19 +235,8 @@ def run(plant, n, settings, ring_ns, corner="", trim=0, load_ma=0.0, start=None,
         ctrl.acc = ctrl.code = start[0]
         vreg = start[1]
     for number in range(MAX_CYCLES + LOCKED_CYCLES):
-        before = ctrl.code
-        ctrl.edge()
-        code = ctrl.code
-
-        # the reference step lands on the fref fall, a burst within the first pulses
-        split = SUBSTEPS // 2 if ctrl.steps and ctrl.ref_on else 0
-        dither = Dither(ctrl)
-        # pulses cut past the next fref edge land in the next cycle, so this one runs at code_mid
-        samples, phase, edges, early = plant.cycle(vreg, phase, (before, ctrl.code_mid), split, dither, ctrl.fraction_bits)
-        vreg = samples[-1]
-        _, pattern = ctrl.fdiv(edges, early)
-        if pattern != "".join(dither.pattern):
-            raise ModelError(f"{corner}, N = {n}: the plant's dither {''.join(dither.pattern)} differs from the controller's {pattern}")
+        samples, phase = step(ctrl, plant, vreg, phase, f"{corner}, N = {n}")
+        vreg, code = samples[-1], ctrl.code
         if trace is not None:
             trace.append((number, code, vreg, ctrl.lock))
 
@@ -272,13 +276,8 @@ def hold(plant, n, settings, ring_ns, cycles=HELD_CYCLES):
     figures = Held(cycles=cycles)
     vreg, phase = 0.0, 0.0
     for number in range(cycles):
-        before = ctrl.code
-        ctrl.edge()
-        split = SUBSTEPS // 2 if ctrl.steps and ctrl.ref_on else 0
-        dither = Dither(ctrl)
-        samples, phase, edges, early = plant.cycle(vreg, phase, (before, ctrl.code_mid), split, dither, ctrl.fraction_bits)
+        samples, phase = step(ctrl, plant, vreg, phase, f"N = {n}")
         vreg = samples[-1]
-        ctrl.fdiv(edges, early)
         if ctrl.lock and figures.lock_us >= NO_LOCK_US:
             figures.lock_us = (number + 1) / F_REF_MHZ
             figures.vreg_low, figures.vreg_high = min(samples), max(samples)

@@ -155,7 +155,7 @@ A pending entry is a row of signoff/pending, which CI prints.
      - Enable rises only once VIN is inside 1.08 to 1.32 V; lock_time counts from that edge.
      - Loop controller port table
    * - DR29
-     - At light load LOCK rose up to a third of the code off its settled value; 255 equal decisions then dropped LOCK.
+     - At light load LOCK rose farther from the settled code than 255 in-lock integral steps reach, so a run of equal decisions dropped LOCK.
      - blocking
      - Last burst pulses of 1/128 of the code.
      - tests/test_light_load.py

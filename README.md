@@ -181,7 +181,7 @@ The loop filter's settings come from the spec file's [loop] section:
 | LOCK | 8 sign changes within 256 cycles |
 | C_OUT | dldo_cout as drawn |
 
-The steps scale with the code, because VREG moves less per LSB the more devices are on. The last burst pulses before LOCK are 1/128 of the code, so LOCK rises within a few per cent of the code where the loop settles. In lock the integral step moves the code by 1/2048 of itself a cycle, 12.5 % over the 255 decisions of the drop window, and a larger offset at LOCK would end in a run of equal decisions that drops LOCK and restarts the boost.
+The steps scale with the code, because VREG moves less per LSB the more devices are on. The last burst pulses before LOCK are 1/128 of the code, so LOCK rises near the code where the loop settles. In lock the integral step moves the code by 1/2048 of itself a cycle, 12.5 % over the 255 decisions of the drop window, and a larger offset at LOCK would end in a run of equal decisions that drops LOCK and restarts the boost.
 
 ## Loop bench
 
